@@ -1,0 +1,78 @@
+* cotter-guard pad to output delay at 20 mV overdrive
+
+.include ../cells/cotter_guard.spice
+.include harness.inc
+
+.param vpad_low={vref - 0.010}
+.param vpad_high={vref + 0.010}
+
+* supplies and reference
+vdd VDD 0 {vdd}
+vref ref_src 0 {vref}
+rref ref_src REF 1k
+
+* 10 MHz clock, reset released 2 ns after the third edge
+vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clk_src CLK 50
+vrst rst_src 0 pwl(0 0 252n 0 253n {vdd})
+rrst rst_src RST_N 50
+
+* ramp through the trip point; the steps around it are added once it is known
+vpad pad_src 0 pwl(0 {vpad_low} 1.8u {vpad_low} 2.8u {vpad_high})
+rpad pad_src PAD 50
+
+xdut PAD REF OUT SEL_REF T0 T1 T2 T3 T4 T5 VDD 0 cotter_guard
+xlogic CLK RST_N OUT SEL_REF T0 T1 T2 T3 T4 T5 DONE VDD 0 harness
+
+.options noinit
+
+.control
+set num_threads=1
+save v(VDD) v(ref_src) v(PAD) v(OUT) v(DONE) v(xlogic.CMP_A)
+stop when time=2.85u
+tran 0.1n 3.2u 0 0.1n
+
+* find the calibrated trip point
+meas tran vdd_level find v(VDD) at=10n
+meas tran vref_level find v(ref_src) at=10n
+let half = vdd_level/2
+let t_trip = -1
+meas tran t_trip when v(OUT)=$&half rise=1 from=1.8u
+if t_trip < 0
+  echo "ERROR: the pad ramp found no rising crossing"
+  quit 1
+end
+meas tran trip find v(PAD) at=t_trip
+
+* step 20 mV past the trip point each way
+let low = trip - 0.020
+let high = trip + 0.020
+let start = vref_level - 0.010
+let stop = vref_level + 0.010
+alter @vpad[pwl] = [ 0 $&start 1.8e-6 $&start 2.8e-6 $&stop 2.85e-6 $&stop 2.851e-6 $&low 3.0e-6 $&low 3.001e-6 $&high 3.1e-6 $&high 3.101e-6 $&low 3.2e-6 $&low ]
+resume
+
+* delay from the pad crossing to the buffered output, both edges
+let t_pad_rise = -1
+let t_out_rise = -1
+let t_pad_fall = -1
+let t_out_fall = -1
+meas tran t_pad_rise when v(PAD)=$&trip rise=1 from=2.99u
+meas tran t_out_rise when v(xlogic.CMP_A)=$&half rise=1 from=2.99u
+meas tran t_pad_fall when v(PAD)=$&trip fall=1 from=3.09u
+meas tran t_out_fall when v(xlogic.CMP_A)=$&half fall=1 from=3.09u
+if t_pad_rise < 0 or t_out_rise < 0 or t_pad_fall < 0 or t_out_fall < 0
+  echo "ERROR: an edge of the delay steps was not found"
+  quit 1
+end
+let rise_ns = (t_out_rise - t_pad_rise)*1e9
+let fall_ns = (t_out_fall - t_pad_fall)*1e9
+let worst = rise_ns
+if fall_ns > rise_ns
+  let worst = fall_ns
+end
+echo "rise_ns = $&rise_ns"
+echo "fall_ns = $&fall_ns"
+echo "delay_ns = $&worst"
+.endc
+.end
