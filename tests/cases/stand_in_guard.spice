@@ -1,0 +1,31 @@
+* behavioural stand-in for testing the bench measurements
+
+* The trip point is REF + offset - step*(code - 31.5), plus half a step while
+* SEL_REF is high. OUT follows through a digital buffer with known delays.
+.subckt cotter_guard PAD REF OUT SEL_REF T0 T1 T2 T3 T4 T5 VDD VSS
++ offset=0.012 step=0.0015 rise=2n fall=1n rload_high=20k rload_low=1e12 stuck=0
+
+* select the input
+binp INP 0 v = v(SEL_REF) > 0.6 ? v(REF) : v(PAD)
+
+* trip point from the trim code
+btrip TRIP 0 v = v(REF) + offset - step*((v(T0)>0.6) + 2*(v(T1)>0.6) + 4*(v(T2)>0.6)
++ + 8*(v(T3)>0.6) + 16*(v(T4)>0.6) + 32*(v(T5)>0.6) - 31.5) + (v(SEL_REF)>0.6 ? step/2 : 0)
+
+* compare, then delay each edge
+bdecide DECIDE 0 v = (v(INP) > v(TRIP)) && (stuck < 0.5) ? 1 : 0
+aread [DECIDE] [decide_d] read_decision
+.model read_decision adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+adelay decide_d out_d edge_delay
+.model edge_delay d_buffer rise_delay={rise} fall_delay={fall}
+adrive [out_d] [OUT] drive_out
+.model drive_out dac_bridge out_low=0 out_high=1.2 t_rise=10p t_fall=10p
+
+* supply load that depends on the pad level
+bhigh VDD VSS i = v(PAD) > 0.6 ? v(VDD)/rload_high : 0
+blow VDD VSS i = v(PAD) > 0.6 ? 0 : v(VDD)/rload_low
+
+* keep the pins defined
+rpad PAD VSS 1e9
+rref REF VSS 1e9
+.ends cotter_guard
