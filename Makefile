@@ -29,9 +29,10 @@ $(TABLES): tools/device_tables.py
 
 tables: $(TABLES)
 
-test:
+test: $(COSIM)
 	python3 tests/test_device_tables.py
 	bash tests/test_cotter_cal.sh
+	python3 tests/test_benches.py
 
 demo: $(COSIM)
 	signoff sim $(CONFIG) calibrate --corner typical --samples 0 --at vref=0.70 > build/demo.log 2>&1 \
