@@ -19,6 +19,14 @@ XMPN2 MPAD SELB INP VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XMPP2 MPAD SEL_REF INP INP sg13_lv_pmos w=16u l=0.13u ng=8
 XMPS MPAD SEL_REF VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ holds MPAD near VSS with PADP at VDD + 0.9 V or VSS - 0.7 V
 
+* well junctions
+* The switch wells sit on signal nodes, so their junctions to the substrate are drawn in.
+* Each is an estimated 6 um x 4 um well around one eight-finger PMOS.
+XDREF VSS REF dantenna w=4u l=6u
+XDINP1 VSS INP dantenna w=4u l=6u
+XDINP2 VSS INP dantenna w=4u l=6u
+XDPADP VSS PADP dantenna w=4u l=6u
+
 * estimated wire loads
 XWSELB SELB VSS cparasitic c=4f
 XWMREF MREF VSS cparasitic c=3f

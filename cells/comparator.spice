@@ -1,0 +1,24 @@
+* continuous-time comparator
+.subckt comparator INP INM NBIAS TRIMP TRIMN OUT VDD VSS
+
+* input pair
+XM1 TRIMP INP TAIL VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ 6 um2 for an offset sigma near 2.3 mV, short to keep the slow TRIMN node light
+XM2 TRIMN INM TAIL VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ matches XM1
+
+* tail
+XM3 TAIL NBIAS VSS VSS sg13_lv_nmos w=88u l=0.7u ng=88 $ shorter than the bias diode on purpose, see below
+
+* mirror load
+XM4 TRIMP TRIMP VDD VDD sg13_lv_pmos w=6u l=0.5u $ wide for a low Vsg, so the pair and DAC units keep their headroom at 1.08 V
+XM5 TRIMN TRIMP VDD VDD sg13_lv_pmos w=6u l=0.5u $ matches XM4
+
+* output inverters
+XM6 STAGE TRIMN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ threshold midway between the two levels of TRIMN at 20 mV overdrive
+XM7 STAGE TRIMN VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ small gate on the slow high-impedance node
+XM8 OUT STAGE VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives one kit buffer and the wire
+XM9 OUT STAGE VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half the PMOS width for a mid-rail threshold
+
+* wire loads
+XW1 TAIL VSS cparasitic c=3f
+XW2 STAGE VSS cparasitic c=2f
+.ends comparator
