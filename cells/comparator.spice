@@ -9,8 +9,8 @@ XM2 TRIMN INM TAIL VSS sg13_lv_nmos w=12u l=0.5u ng=2 $ matches XM1
 XM3 TAIL NBIAS VSS VSS sg13_lv_nmos w=88u l=0.7u ng=88 $ shorter than the bias diode on purpose, see below
 
 * mirror load
-XM4 TRIMP TRIMP VDD VDD sg13_lv_pmos w=6u l=0.5u $ wide for a low Vsg, so the pair and DAC units keep their headroom at 1.08 V
-XM5 TRIMN TRIMP VDD VDD sg13_lv_pmos w=6u l=0.5u $ matches XM4
+XM4 TRIMP TRIMP VDD VDD sg13_lv_pmos w=12u l=0.25u $ low Vsg, so the pair keeps its headroom at 1.08 V, ff, 85 C and REF 0.75 V; same gate area as 6u x 0.5u
+XM5 TRIMN TRIMP VDD VDD sg13_lv_pmos w=12u l=0.25u $ matches XM4
 
 * output inverters
 XM6 STAGE TRIMN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ threshold midway between the two levels of TRIMN at 20 mV overdrive

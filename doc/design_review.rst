@@ -22,15 +22,17 @@ the design, and the test or run that covers it.
      - serious
      - Each mux branch is a T-switch whose middle node is shunted to VSS while the branch is off.
      - ``overshoot.ref_shift_mv`` and ``overshoot.ref_hold_mv`` at every corner. The calibration
-       with the pad held 1 V above VDD is a make target of a later issue (listed in signoff/pending).
+       with the pad held 1 V above VDD is a make target not built yet (listed in signoff/pending).
    * - 2
      - Trigger tau of a 0.5 us clamp falls to 0.3 us at fast_hot, so the clamp lets go during an
        HBM decay; at slow_cold a 1 us supply ramp turns it fully on.
      - serious
      - Tau of at least 1 us at fast_hot; whole-circuit benches start with VDD settled; the
        clamp's power-up has its own bench.
-     - ``hbm.nd_rail_v`` (peak VDD - VSS in the ND mode) at every corner;
-       ``benches/blocks/clamp_powerup.sp`` with 20 us and 1 us ramps.
+     - ``hbm.nd_rail_v`` (peak VDD - VSS in the ND mode) from ``make hbm``: 1.09, 1.26 and
+       0.94 V at typical, slow_cold and fast_hot; signoff does not run the unpowered deck (listed
+       in signoff/pending). ``benches/blocks/clamp_powerup.sp`` with 20 us and 1 us ramps, trigger
+       tau 1.09 us at its lowest (``make crossings``, doc/crossings.rst).
    * - 3
      - The cycle count left out the synchroniser's two edges and the edge that applies SEL_REF, so
        DONE landed at edge 15 to 17; DONE also rose while OUT still showed REF against REF.
@@ -57,7 +59,7 @@ the design, and the test or run that covers it.
        half a step.
      - minor
      - The transfer is written as (2c - 63) units in the reports and the model.
-     - ``model_agreement``, with the Verilog-A model (later issue, listed in signoff/pending).
+     - ``model_agreement``, with the Verilog-A model, not built yet (listed in signoff/pending).
    * - 7
      - The trim range was given at the typical step, only +-31.5 mV at a 1.0 mV step.
      - minor
@@ -94,5 +96,8 @@ the design, and the test or run that covers it.
      - serious
      - The crossings add slow transistors with bcs passives and fast transistors with wcs passives,
        including calibrate and delay at ss, -40 C, 1.32 V, bcs and REF 0.65 V.
-     - Tail margin at that crossing from the comparator's block bench; the whole-circuit crossing
-       runs are not built yet and are listed in signoff/pending.
+     - ``make crossings`` with ``benches/crossings/cotter_guard_crossings.toml``, outside CI;
+       figures in doc/crossings.rst. At ss, -40 C, 1.32 V, bcs the tail kept 0.138 V of margin at
+       REF 0.65 V, the calibration left -0.30 mV and the delay was 2.38 ns. The run found a failure at another crossing instead: at ff, 85 C, 1.08 V and
+       REF 0.75 V the input pair left saturation and the comparator never switched, mended in the
+       comparator's mirror (doc/failures.rst).
