@@ -5,15 +5,14 @@ CORNER  ?= typical
 CORNERS := typical slow_cold fast_hot
 CROSSCFG := benches/crossings/cotter_guard_crossings.toml
 CROSSING := ss_cold_high_bcs,ss_cold_low_bcs,ss_hot_low_wcs,ff_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
-BENCHES := calibrate function delay overshoot leakage supply
+BENCHES := calibrate function delay overshoot leakage supply hbm
 COSIM   := build/cotter_cal_cosim.so
 TABLES  := build/tables/.done
 
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
-MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-.PHONY: all demo check test tables logic signoff crossings hbm clean $(BENCHES)
+.PHONY: all demo check test tables logic signoff crossings cal_pad_above_vdd clean $(BENCHES)
 
 all: $(COSIM) $(TABLES)
 
@@ -54,26 +53,12 @@ $(BENCHES): $(COSIM)
 		*) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# An HBM zap finds the part unpowered, so benches/hbm.sp sets no supply and signoff sim does not run
-# it (see signoff/pending). It runs here in plain ngspice at one corner: make hbm CORNER=fast_hot
-hbm:
-	@case "$(CORNER)" in typical) set -- tt typ 27;; slow_cold) set -- ss wcs -40;; \
-		fast_hot) set -- ff bcs 85;; \
-		*) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac; \
-	dir=build/hbm/$(CORNER); mkdir -p $$dir; \
-	{ echo "* hbm at $(CORNER): $$1, $$3 C, passives $$2"; \
-	  echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$1"; echo ".lib $(MODELS)/cornerMOShv.lib mos_$$1"; \
-	  echo ".lib $(MODELS)/cornerRES.lib res_$$2"; echo ".lib $(MODELS)/cornerCAP.lib cap_$$2"; \
-	  echo ".lib $(MODELS)/cornerHBT.lib hbt_$$2"; echo ".lib $(MODELS)/cornerDIO.lib dio_$$1"; \
-	  echo ".option method=gear reltol=1e-4"; echo ".temp $$3"; \
-	  for cell in esd_primary esd_secondary rail_clamp bias input_mux comparator trim_dac cotter_guard; do \
-		echo ".include $(CURDIR)/cells/$$cell.spice"; done; \
-	  echo ".include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
-	  sed '1d; /^\.include/d' benches/hbm.sp; } > $$dir/run.sp; \
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
-	( cd $$dir && PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1 ) || { cat $$dir/run.log; exit 1; }; \
-	for name in ns_gate_v nd_gate_v nd_rail_v ns_peak_a nd_peak_a ns_pad_v nd_pad_v; do \
-		grep -E "^$$name = " $$dir/run.log || { echo "hbm: no $$name in $$dir/run.log"; exit 1; }; done
+# calibrate with the pad held 1 V above VDD through 50 ohm (outside CI)
+cal_pad_above_vdd: $(COSIM)
+	mkdir -p build/crossings
+	signoff sim $(CONFIG) calibrate --corner typical,slow_cold,fast_hot --at pad_above=1 --samples 0 \
+		> build/crossings/pad_above.log 2>&1 || { cat build/crossings/pad_above.log; exit 1; }
+	grep -E '^(row|calibrate)' build/crossings/pad_above.log
 
 # block benches at the corners and crossings, then the whole circuit at the crossings (outside CI)
 crossings: $(COSIM)

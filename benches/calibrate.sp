@@ -5,6 +5,8 @@
 
 .param vpad_low={vref - 0.010}
 .param vpad_high={vref + 0.010}
+.param pad_above=0
+.param vpad_cal={pad_above > 0 ? vdd + pad_above : vpad_low}
 
 * supplies and reference
 vdd VDD 0 {vdd}
@@ -17,8 +19,8 @@ rclk clk_src CLK 50
 vrst rst_src 0 pwl(0 0 252n 0 253n {vdd})
 rrst rst_src RST_N 50
 
-* pad below REF during calibration, then 20 mV/us up through the trip point
-vpad pad_src 0 pwl(0 {vpad_low} 1.8u {vpad_low} 2.8u {vpad_high})
+* pad below REF during calibration (or pad_above over VDD), then 20 mV/us up through the trip point
+vpad pad_src 0 pwl(0 {vpad_cal} 1.75u {vpad_cal} 1.751u {vpad_low} 1.8u {vpad_low} 2.8u {vpad_high})
 rpad pad_src PAD 50
 
 xdut PAD REF OUT SEL_REF T0 T1 T2 T3 T4 T5 VDD 0 cotter_guard

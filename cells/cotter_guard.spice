@@ -7,7 +7,6 @@ xsecondary PAD PADP VDD VSS esd_secondary
 xclamp VDD VSS rail_clamp
 
 * receiver
-xbias NBIAS VDD VSS bias
 xmux PADP REF SEL_REF INP VDD VSS input_mux
 xcomparator INP REF NBIAS TRIMP TRIMN OUT VDD VSS comparator
 xdac T0 T1 T2 T3 T4 T5 SEL_REF NBIAS TRIMP TRIMN VDD VSS trim_dac
@@ -16,7 +15,7 @@ xdac T0 T1 T2 T3 T4 T5 SEL_REF NBIAS TRIMP TRIMN VDD VSS trim_dac
 xwire_padp PADP VSS cparasitic c=15f
 xwire_inp INP VSS cparasitic c=8f
 xwire_ref REF VSS cparasitic c=20f
-xwire_trimp TRIMP VSS cparasitic c=6f
-xwire_trimn TRIMN VSS cparasitic c=6f
+xwire_trimp TRIMP VSS cparasitic c=2f
+xwire_trimn TRIMN VSS cparasitic c=2f
 xwire_out OUT VSS cparasitic c=4f
 .ends cotter_guard

@@ -9,7 +9,6 @@ vin INS 0 {vdd*level}
 rin INS INP 1k
 
 * core, code 32, half-step unit dumped
-xbias NBIAS VDD 0 bias
 xcmp INP INM NBIAS TRIMP TRIMN OUT VDD 0 comparator
 xdac T0 T1 T2 T3 T4 T5 0 NBIAS TRIMP TRIMN VDD 0 trim_dac
 xload LOADX OUT VDD 0 sg13g2_buf_1

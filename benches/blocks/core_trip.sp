@@ -11,7 +11,6 @@ rmida VDD MID 100k
 rmidb MID 0 100k
 
 * core
-xbias NBIAS VDD 0 bias
 xcmp INP INM NBIAS TRIMP TRIMN OUT VDD 0 comparator
 xdac T0 T1 T2 T3 T4 T5 HALF NBIAS TRIMP TRIMN VDD 0 trim_dac
 xload LOADX OUT VDD 0 sg13g2_buf_1
