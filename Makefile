@@ -13,7 +13,7 @@ export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-.PHONY: all demo check test tables logic signoff crossings hbm clean $(BENCHES)
+.PHONY: all demo check test tables logic gds signoff crossings hbm clean $(BENCHES)
 
 all: $(COSIM) $(TABLES)
 
@@ -32,6 +32,10 @@ $(TABLES): tools/device_tables.py
 	touch $@
 
 tables: $(TABLES)
+
+# draw the core cells
+gds:
+	python3 layout/core.py build/gds
 
 test: $(COSIM)
 	python3 tests/test_device_tables.py
