@@ -94,8 +94,8 @@ class Mos:
         return self.y + self.finger
 
 
-def mos(cell, x, y, finger, fingers, length=0.13, pmos=False):
-    """Transistor as the kit's PCell draws it, with fingers joined by a poly bar above the Activ."""
+def mos(cell, x, y, finger, fingers, length=0.13, pmos=False, flip=False):
+    """Transistor as the kit's PCell draws it, fingers joined by a poly bar above the Activ (below if flipped)."""
     pitch = length + 0.38
     width = fingers * pitch + 0.30
     top = y + finger
@@ -108,13 +108,14 @@ def mos(cell, x, y, finger, fingers, length=0.13, pmos=False):
         cuts(cell, CONT, left, y + 0.07, left + CUT, top - 0.07)
 
     # gates and their bar
+    bar = y - 0.52 if flip else top + 0.22
     centres = [x + 0.34 + n * pitch + length / 2 for n in range(fingers)]
     for centre in centres:
-        box(cell, GATPOLY, centre - length / 2, y - 0.18, centre + length / 2, top + 0.52)
-    box(cell, GATPOLY, centres[0] - 0.15, top + 0.22, centres[-1] + 0.15, top + 0.52)
+        box(cell, GATPOLY, centre - length / 2, min(y - 0.18, bar), centre + length / 2, max(top + 0.18, bar + 0.30))
+    box(cell, GATPOLY, centres[0] - 0.15, bar, centres[-1] + 0.15, bar + 0.30)
     for centre in centres:
-        box(cell, CONT, centre - 0.08, top + 0.29, centre + 0.08, top + 0.45)
-    gate = (min(x + 0.07, centres[0] - 0.13), top + 0.24, max(x + width - 0.07, centres[-1] + 0.13), top + 0.50)
+        box(cell, CONT, centre - 0.08, bar + 0.07, centre + 0.08, bar + 0.23)
+    gate = (min(x + 0.07, centres[0] - 0.13), bar + 0.02, max(x + width - 0.07, centres[-1] + 0.13), bar + 0.28)
     box(cell, METAL1, *gate)
 
     # implant for the PMOS
@@ -147,6 +148,38 @@ def double_ring(cell, x0, y0, x1, y1):
     outer = ring(cell, inner[0] - RING_GAP, inner[1] - RING_GAP, inner[2] + RING_GAP, inner[3] + RING_GAP, "n")
     centre = lambda edge, step: tuple(e + s for e, s in zip(edge, (step, step, -step, -step)))
     return centre(inner, RING / 2), centre(outer, RING / 2), centre(outer, -0.31)
+
+
+def well_tap(cell, x, y, height):
+    """N+ tie column inside an n-well, 0.3 um of Activ."""
+    box(cell, ACTIV, x, y, x + 0.30, y + height)
+    box(cell, METAL1, x + 0.07, y, x + 0.23, y + height)
+    cuts(cell, CONT, x + 0.07, y + 0.07, x + 0.23, y + height - 0.07)
+    return x + 0.15
+
+
+def nwell(cell, x0, y0, x1, y1):
+    """N-well rectangle."""
+    box(cell, NWELL, x0, y0, x1, y1)
+
+
+def drop(cell, x, y0, y1, via=True):
+    """Metal1 column from a device to a track, with Via1 at the track end."""
+    box(cell, METAL1, x - 0.08, y0, x + 0.08, y1)
+    if via:
+        via1(cell, x, y1)
+
+
+def track(cell, x0, x1, y, layer=METAL2):
+    """Horizontal wire 0.3 um wide."""
+    box(cell, layer, x0, y - 0.15, x1, y + 0.15)
+
+
+def riser(cell, x, y0, y1):
+    """Metal3 column between two Metal2 tracks."""
+    box(cell, METAL3, x - 0.15, y0 - 0.15, x + 0.15, y1 + 0.15)
+    via2(cell, x, y0)
+    via2(cell, x, y1)
 
 
 def rppd(cell, x, y, width, length):
@@ -225,7 +258,113 @@ def esd_secondary():
     return cell
 
 
-CELLS = {"esd_secondary": esd_secondary}
+def input_mux():
+    """Two T-switches and the select inverter; NMOS row below, PMOS row above, gate tracks between."""
+    cell = gdstk.Cell("input_mux")
+    nmos_y, pmos_y = 0.0, 6.6
+    low = {"SELB": -0.55, "REF": -0.55, "INP": -0.55, "PADP": -0.55, "MREF": -1.15, "MPAD": -1.15}
+    high = {"VDD": 9.15, "REF": 9.15, "INP": 9.15, "PADP": 9.15, "SELB": 9.75, "MREF": 9.75, "MPAD": 9.75}
+    gates = {"SEL_REF": 3.1, "SELB": 3.7}
+    spans = {}
+
+    def reach(channel, net, x):
+        """Widen the track of a net to take x."""
+        left, right = spans.get((channel, net), (x, x))
+        spans[channel, net] = (min(left, x), max(right, x))
+
+    # NMOS row: x, finger, fingers, even columns, odd columns, gate, gate stub x
+    nmos = [(0.70, 2.0, 2, "VSS", "SELB", "SEL_REF", 1.36),     # MIN
+            (6.16, 1.0, 2, "REF", "MREF", "SEL_REF", 6.8),      # MRN1
+            (8.00, 2.0, 4, "VSS", "MREF", "SELB", 9.3),         # MRS
+            (12.96, 1.0, 2, "INP", "MREF", "SEL_REF", 13.6),    # MRN2
+            (18.44, 1.0, 2, "INP", "MPAD", "SELB", 19.1),       # MPN2
+            (20.20, 2.0, 4, "VSS", "MPAD", "SEL_REF", 21.0),    # MPS
+            (28.16, 1.0, 2, "PADP", "MPAD", "SELB", 28.8)]      # MPN1
+    ring_y = -1.8
+    for x, finger, fingers, even, odd, gate, stub in nmos:
+        device = mos(cell, x, nmos_y, finger, fingers)
+        for column in range(fingers + 1):
+            net, centre = (even, odd)[column % 2], device.strip(column)
+            if net == "VSS":
+                drop(cell, centre, nmos_y, ring_y, via=False)
+            else:
+                drop(cell, centre, nmos_y, low[net])
+                reach("low", net, centre)
+        drop(cell, stub, device.gate[3], gates[gate])
+        reach("gate", gate, stub)
+
+    # PMOS row, flipped so that the gates face the NMOS
+    pmos = [(0.70, 4, "VDD", "SELB", "SEL_REF", 1.36),          # MIP
+            (6.16, 8, "REF", "MREF", "SELB", 9.3),              # MRP1
+            (12.96, 8, "INP", "MREF", "SELB", 15.5),            # MRP2
+            (18.44, 8, "INP", "MPAD", "SEL_REF", 21.0),         # MPP2
+            (28.16, 8, "PADP", "MPAD", "SEL_REF", None)]        # MPP1
+    for x, fingers, even, odd, gate, stub in pmos:
+        device = mos(cell, x, pmos_y, 2.0, fingers, pmos=True, flip=True)
+        for column in range(fingers + 1):
+            net, centre = (even, odd)[column % 2], device.strip(column)
+            drop(cell, centre, device.top, high[net])
+            reach("high", net, centre)
+        if stub is not None:
+            drop(cell, stub, device.gate[1], gates[gate])
+            reach("gate", gate, stub)
+        else:
+            gate_bar = device.gate
+
+    # MPP1 gate through Metal3, over its own rings
+    via1(cell, 31.0, (gate_bar[1] + gate_bar[3]) / 2)
+    track(cell, 30.9, 31.75, (gate_bar[1] + gate_bar[3]) / 2)
+    riser(cell, 31.6, gates["SEL_REF"], (gate_bar[1] + gate_bar[3]) / 2)
+    reach("gate", "SEL_REF", 31.6)
+
+    # wells, each tied to its own net
+    for left, right, tap, net in [(-0.31, 3.35, 0.0, "VDD"), (5.15, 10.85, 5.46, "REF"),
+                                  (12.65, 23.13, 17.74, "INP"), (27.15, 32.85, 27.46, "PADP")]:
+        nwell(cell, left, pmos_y - 0.31, right, pmos_y + 2.31)
+        centre = well_tap(cell, tap, pmos_y, 2.0)
+        drop(cell, centre, pmos_y + 2.0, high[net])
+        reach("high", net, centre)
+
+    # PADP well in its own double ring
+    block, block_outer, block_well = double_ring(cell, 26.85, 5.8, 33.15, 10.2)
+
+    # cell double ring
+    cell_inner, cell_outer, cell_well = double_ring(cell, -0.61, -1.55, block_well[2] + 0.3, block_well[3] + 0.3)
+    reach("high", "VDD", cell_outer[0])
+    via1(cell, cell_outer[0], high["VDD"])
+
+    # risers between the channels
+    for net, x in [("SELB", 2.5), ("REF", 5.9), ("MREF", 11.5), ("INP", 16.0), ("MPAD", 24.3), ("PADP", 29.9)]:
+        riser(cell, x, low[net], high[net])
+        reach("low", net, x)
+        reach("high", net, x)
+    via2(cell, 2.5, gates["SELB"])
+    reach("gate", "SELB", 2.5)
+
+    # tracks
+    for (channel, net), (left, right) in spans.items():
+        y = {"low": low, "high": high, "gate": gates}[channel][net]
+        track(cell, left - 0.145, right + 0.145, y)
+
+    # ties between the rings
+    box(cell, METAL2, block_outer[2] - 0.145, 7.35, cell_outer[2] + 0.145, 7.65)
+    via1(cell, block_outer[2], 7.5)
+    via1(cell, cell_outer[2], 7.5)
+    box(cell, METAL2, block[2] - 0.145, 8.15, cell_inner[2] + 0.145, 8.45)
+    via1(cell, block[2], 8.3)
+    via1(cell, cell_inner[2], 8.3)
+
+    # ports
+    label(cell, "PADP", METAL2, 30.9, high["PADP"])
+    label(cell, "REF", METAL2, 8.0, high["REF"])
+    label(cell, "SEL_REF", METAL2, 10.0, gates["SEL_REF"])
+    label(cell, "INP", METAL2, 20.0, high["INP"])
+    label(cell, "VDD", METAL1, cell_outer[2], 3.0)
+    label(cell, "VSS", METAL1, cell_inner[2], 3.0)
+    return cell
+
+
+CELLS = {"esd_secondary": esd_secondary, "input_mux": input_mux}
 
 
 def main(folder):
