@@ -1,6 +1,7 @@
 # cotter-guard
 
 CONFIG  := signoff/cotter_guard.toml
+CORE    := signoff/cotter_core.toml
 CORNER  ?= typical
 CORNERS := typical slow_cold fast_hot
 CROSSCFG := benches/crossings/cotter_guard_crossings.toml
@@ -49,8 +50,9 @@ demo: $(COSIM)
 		| grep -E '^ *(final_code|trip_point_v|trip_error_mv|cal_cycles)=' \
 		| sed 's/^ */  /' | grep . || { echo "no calibration figures in build/demo.log"; exit 1; }
 
-check: all test
+check: all test gds
 	signoff run $(CONFIG)
+	signoff run $(CORE)
 
 # one bench at one corner: make delay CORNER=slow_cold
 $(BENCHES): $(COSIM)

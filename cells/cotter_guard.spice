@@ -19,4 +19,12 @@ xwire_ref REF VSS cparasitic c=20f
 xwire_trimp TRIMP VSS cparasitic c=6f
 xwire_trimn TRIMN VSS cparasitic c=6f
 xwire_out OUT VSS cparasitic c=4f
+
+* mux well junctions
+* Magic extracts no n-well junction, so the drawn mux's switch wells are loaded here with what the
+* kit's ddnwpsub gives at 0 V for their drawn size (REF and PADP 5.7 x 2.6 um, INP 10.5 x 2.6 um).
+* The kit's diode itself stopped the transients with a timestep too small near 0 V.
+xwell_ref REF VSS cparasitic c=15f
+xwell_inp INP VSS cparasitic c=20f
+xwell_padp PADP VSS cparasitic c=15f
 .ends cotter_guard

@@ -19,19 +19,6 @@ XMPN2 MPAD SELB INP VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XMPP2 MPAD SEL_REF INP INP sg13_lv_pmos w=16u l=0.13u ng=8
 XMPS MPAD SEL_REF VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ holds MPAD near VSS with PADP at VDD + 0.9 V or VSS - 0.7 V
 
-* well junctions
-* The switch wells sit on signal nodes, so each well's junction to the substrate loads its node.
-* The kit's antenna diode stopped the transient with a timestep too small near 0 V, so each junction
-* is its capacitance instead: the kit's ddnwpsub for a 6 um x 4 um well gives 17 fF at 0 V and 7 pA
-* of reverse leakage at 85 C and 1.32 V (plain ngspice, tt). Left out is the forward current of the
-* PADP well below VSS, which would only pull PADP up, so the undershoot figures are pessimistic.
-XDREF REF VSS cparasitic c=17f
-XDINP1 INP VSS cparasitic c=17f
-XDINP2 INP VSS cparasitic c=17f
-XDPADP PADP VSS cparasitic c=17f
-
-* estimated wire loads
-XWSELB SELB VSS cparasitic c=4f
-XWMREF MREF VSS cparasitic c=3f
-XWMPAD MPAD VSS cparasitic c=3f
+* The wells' junctions to the substrate are loaded in cotter_guard.spice, because Magic extracts no
+* n-well junction and an ideal capacitor here would fail LVS.
 .ends input_mux
