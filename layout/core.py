@@ -158,11 +158,6 @@ def well_tap(cell, x, y, height):
     return x + 0.15
 
 
-def nwell(cell, x0, y0, x1, y1):
-    """N-well rectangle."""
-    box(cell, NWELL, x0, y0, x1, y1)
-
-
 def drop(cell, x, y0, y1, via=True):
     """Metal1 column from a device to a track, with Via1 at the track end."""
     box(cell, METAL1, x - 0.08, y0, x + 0.08, y1)
@@ -170,9 +165,9 @@ def drop(cell, x, y0, y1, via=True):
         via1(cell, x, y1)
 
 
-def track(cell, x0, x1, y, layer=METAL2):
-    """Horizontal wire 0.3 um wide."""
-    box(cell, layer, x0, y - 0.15, x1, y + 0.15)
+def track(cell, x0, x1, y):
+    """Horizontal Metal2 wire 0.3 um wide."""
+    box(cell, METAL2, x0, y - 0.15, x1, y + 0.15)
 
 
 def riser(cell, x, y0, y1):
@@ -232,7 +227,7 @@ def esd_secondary():
     pad_head, padp_head = rppd(cell, res_x, res_y, 2.0, 1.67)
 
     # cell double ring
-    cell_inner, cell_outer, cell_well = double_ring(cell, res_x - 0.18 - 0.6, min(well[1], res_y - 0.61) - 0.4,
+    cell_inner, cell_outer, _ = double_ring(cell, res_x - 0.18 - 0.6, min(well[1], res_y - 0.61) - 0.4,
                                                      well[2] + 0.4, well[3] + 0.4)
 
     # PADP bus from MN2 drains to the resistor
@@ -320,16 +315,18 @@ def input_mux():
     # wells, each tied to its own net
     for left, right, tap, net in [(-0.31, 3.35, 0.0, "VDD"), (5.15, 10.85, 5.46, "REF"),
                                   (12.65, 23.13, 17.74, "INP"), (27.15, 32.85, 27.46, "PADP")]:
-        nwell(cell, left, pmos_y - 0.31, right, pmos_y + 2.31)
+        box(cell, NWELL, left, pmos_y - 0.31, right, pmos_y + 2.31)
         centre = well_tap(cell, tap, pmos_y, 2.0)
         drop(cell, centre, pmos_y + 2.0, high[net])
         reach("high", net, centre)
 
     # PADP well in its own double ring
+    # PADP goes about 0.55 V below VSS in an undershoot and this well then injects into the substrate,
+    # so its own P+ and N+ rings collect the carriers before they reach the other devices.
     block, block_outer, block_well = double_ring(cell, 26.85, 5.8, 33.15, 10.2)
 
     # cell double ring
-    cell_inner, cell_outer, cell_well = double_ring(cell, -0.61, -1.55, block_well[2] + 0.3, block_well[3] + 0.3)
+    cell_inner, cell_outer, _ = double_ring(cell, -0.61, -1.55, block_well[2] + 0.3, block_well[3] + 0.3)
     reach("high", "VDD", cell_outer[0])
     via1(cell, cell_outer[0], high["VDD"])
 
