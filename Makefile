@@ -1,6 +1,7 @@
 # cotter-guard
 
 CONFIG  := signoff/cotter_guard.toml
+CORE    := signoff/cotter_core.toml
 CORNER  ?= typical
 CORNERS := typical slow_cold fast_hot
 CROSSCFG := benches/crossings/cotter_guard_crossings.toml
@@ -12,7 +13,7 @@ TABLES  := build/tables/.done
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all demo check test tables logic signoff crossings cal_pad_above_vdd clean $(BENCHES)
+.PHONY: all demo check test tables logic gds signoff crossings cal_pad_above_vdd clean $(BENCHES)
 
 all: $(COSIM) $(TABLES)
 
@@ -32,6 +33,10 @@ $(TABLES): tools/device_tables.py
 
 tables: $(TABLES)
 
+# draw the core cells
+gds:
+	python3 layout/core.py build/gds
+
 test: $(COSIM)
 	python3 tests/test_device_tables.py
 	bash tests/test_cotter_cal.sh
@@ -44,8 +49,9 @@ demo: $(COSIM)
 		| grep -E '^ *(final_code|trip_point_v|trip_error_mv|cal_cycles)=' \
 		| sed 's/^ */  /' | grep . || { echo "no calibration figures in build/demo.log"; exit 1; }
 
-check: all test
+check: all test gds
 	signoff run $(CONFIG)
+	signoff run $(CORE)
 
 # one bench at one corner: make delay CORNER=slow_cold
 $(BENCHES): $(COSIM)

@@ -1,0 +1,378 @@
+# cotter-guard drawn core
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+# kit layers, from sg13g2.lyp
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+SALBLOCK = (28, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+HEATRES = (52, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+TEXT = 25
+
+# device and ring dimensions
+CUT = 0.16
+CUT_SPACE = 0.18
+RING = 0.5
+RING_GAP = 0.62
+
+
+def snap(value):
+    """Round to the 5 nm grid."""
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    """Rectangle on one layer."""
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def label(cell, text, layer, x, y):
+    """Port label on a metal's text layer."""
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
+
+
+def spread(start, end, size, space):
+    """Lower edges of cuts centred in a span."""
+    count = max(1, int((end - start + space) / (size + space) + 1e-6))
+    first = snap(start + (end - start - count * size - (count - 1) * space) / 2)
+    return [first + n * (size + space) for n in range(count)]
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size=CUT, space=CUT_SPACE):
+    """Array of square cuts inside a rectangle."""
+    for x in spread(x0, x1, size, space):
+        for y in spread(y0, y1, size, space):
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def via1(cell, x, y):
+    """Via1 with Metal1 and Metal2 pads."""
+    box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box(cell, METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def via2(cell, x, y):
+    """Via2 with Metal2 and Metal3 pads."""
+    box(cell, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box(cell, METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+@dataclass
+class Mos:
+    """Where a drawn transistor's terminals are."""
+
+    x: float
+    y: float
+    width: float
+    finger: float
+    pitch: float
+    gate: tuple
+
+    def strip(self, index):
+        """Centre of source/drain column index, counted from the left."""
+        return self.x + 0.15 + index * self.pitch
+
+    @property
+    def top(self):
+        return self.y + self.finger
+
+
+def mos(cell, x, y, finger, fingers, length=0.13, pmos=False, flip=False):
+    """Transistor as the kit's PCell draws it, fingers joined by a poly bar above the Activ (below if flipped)."""
+    pitch = length + 0.38
+    width = fingers * pitch + 0.30
+    top = y + finger
+    box(cell, ACTIV, x, y, x + width, top)
+
+    # source and drain columns
+    for column in range(fingers + 1):
+        left = x + 0.07 + column * pitch
+        box(cell, METAL1, left, y, left + CUT, top)
+        cuts(cell, CONT, left, y + 0.07, left + CUT, top - 0.07)
+
+    # gates and their bar
+    bar = y - 0.52 if flip else top + 0.22
+    centres = [x + 0.34 + n * pitch + length / 2 for n in range(fingers)]
+    for centre in centres:
+        box(cell, GATPOLY, centre - length / 2, min(y - 0.18, bar), centre + length / 2, max(top + 0.18, bar + 0.30))
+    box(cell, GATPOLY, centres[0] - 0.15, bar, centres[-1] + 0.15, bar + 0.30)
+    for centre in centres:
+        box(cell, CONT, centre - 0.08, bar + 0.07, centre + 0.08, bar + 0.23)
+    gate = (min(x + 0.07, centres[0] - 0.13), bar + 0.02, max(x + width - 0.07, centres[-1] + 0.13), bar + 0.28)
+    box(cell, METAL1, *gate)
+
+    # implant for the PMOS
+    if pmos:
+        box(cell, PSD, x - 0.18, y - 0.30, x + width + 0.18, top + 0.30)
+    return Mos(x, y, width, finger, pitch, gate)
+
+
+def ring(cell, x0, y0, x1, y1, kind):
+    """Tie ring whose Activ has the inner edge given; kind p is P+ on the substrate, n is N+ in an n-well."""
+    sides = [(x0 - RING, y0 - RING, x1 + RING, y0), (x0 - RING, y1, x1 + RING, y1 + RING),
+             (x0 - RING, y0, x0, y1), (x1, y0, x1 + RING, y1)]
+    grow = 0.1 if kind == "p" else 0.31
+    for left, bottom, right, upper in sides:
+        box(cell, ACTIV, left, bottom, right, upper)
+        box(cell, METAL1, left, bottom, right, upper)
+        box(cell, PSD if kind == "p" else NWELL, left - grow, bottom - grow, right + grow, upper + grow)
+
+    # one row of contacts along each side, corners on the horizontal sides
+    for bottom in (y0 - RING, y1):
+        cuts(cell, CONT, x0 - RING + 0.17, bottom + 0.17, x1 + RING - 0.17, bottom + RING - 0.17, space=0.2)
+    for left in (x0 - RING, x1):
+        cuts(cell, CONT, left + 0.17, y0 + 0.1, left + RING - 0.17, y1 - 0.1, space=0.2)
+    return x0 - RING, y0 - RING, x1 + RING, y1 + RING
+
+
+def double_ring(cell, x0, y0, x1, y1):
+    """P+ ring on VSS inside an N+ ring on VDD; returns the centre lines of both and the outer well edge."""
+    inner = ring(cell, x0, y0, x1, y1, "p")
+    outer = ring(cell, inner[0] - RING_GAP, inner[1] - RING_GAP, inner[2] + RING_GAP, inner[3] + RING_GAP, "n")
+    centre = lambda edge, step: tuple(e + s for e, s in zip(edge, (step, step, -step, -step)))
+    return centre(inner, RING / 2), centre(outer, RING / 2), centre(outer, -0.31)
+
+
+def well_tap(cell, x, y, height):
+    """N+ tie column inside an n-well, 0.3 um of Activ."""
+    box(cell, ACTIV, x, y, x + 0.30, y + height)
+    box(cell, METAL1, x + 0.07, y, x + 0.23, y + height)
+    cuts(cell, CONT, x + 0.07, y + 0.07, x + 0.23, y + height - 0.07)
+    return x + 0.15
+
+
+def drop(cell, x, y0, y1, via=True):
+    """Metal1 column from a device to a track, with Via1 at the track end."""
+    box(cell, METAL1, x - 0.08, y0, x + 0.08, y1)
+    if via:
+        via1(cell, x, y1)
+
+
+def track(cell, x0, x1, y):
+    """Horizontal Metal2 wire 0.3 um wide."""
+    box(cell, METAL2, x0, y - 0.15, x1, y + 0.15)
+
+
+def riser(cell, x, y0, y1):
+    """Metal3 column between two Metal2 tracks."""
+    box(cell, METAL3, x - 0.15, y0 - 0.15, x + 0.15, y1 + 0.15)
+    via2(cell, x, y0)
+    via2(cell, x, y1)
+
+
+def rppd(cell, x, y, width, length):
+    """Salicide-blocked p+ poly resistor as the kit's PCell draws it; returns the Metal1 heads (low, high)."""
+    box(cell, GATPOLY, x, y - 0.43, x + width, y + length + 0.43)
+    box(cell, POLYRES, x, y, x + width, y + length)
+    box(cell, HEATRES, x, y, x + width, y + length)
+    box(cell, SALBLOCK, x - 0.2, y, x + width + 0.2, y + length)
+    box(cell, PSD, x - 0.18, y - 0.61, x + width + 0.18, y + length + 0.61)
+    box(cell, EXTBLOCK, x - 0.18, y - 0.61, x + width + 0.18, y + length + 0.61)
+    heads = []
+    for bottom in (y - 0.43, y + length + 0.13):
+        box(cell, METAL1, x + 0.02, bottom, x + width - 0.02, bottom + 0.30)
+        cuts(cell, CONT, x + 0.07, bottom + 0.07, x + width - 0.07, bottom + 0.23)
+        heads.append((x + 0.02, bottom, x + width - 0.02, bottom + 0.30))
+    return heads
+
+
+def esd_secondary():
+    """rppd into PADP, MN1 to VDD and MN2 to VSS inside their own double ring."""
+    cell = gdstk.Cell("esd_secondary")
+    finger = 5.0
+    padp_y, vdd_y = 1.5, 3.5
+
+    # MN1 and MN2, sources on the even columns
+    mn1 = mos(cell, 0, 0, finger, 6)
+    mn2 = mos(cell, mn1.width + 0.9, 0, finger, 6)
+
+    # MN1 gate and sources on PADP, drains on VDD
+    for column in range(0, 7, 2):
+        box(cell, METAL1, mn1.strip(column) - 0.08, mn1.top, mn1.strip(column) + 0.08, mn1.gate[1] + 0.1)
+        via1(cell, mn1.strip(column), padp_y)
+    for column in range(1, 7, 2):
+        via1(cell, mn1.strip(column), vdd_y)
+
+    # MN2 gate and sources on VSS, drains on PADP
+    for column in range(0, 7, 2):
+        box(cell, METAL1, mn2.strip(column) - 0.08, mn2.top, mn2.strip(column) + 0.08, mn2.gate[1] + 0.1)
+    for column in range(1, 7, 2):
+        via1(cell, mn2.strip(column), padp_y)
+
+    # transistor double ring
+    right = mn2.x + mn2.width
+    inner, outer, well = double_ring(cell, -0.7, -0.8, right + 0.7, finger + 1.2)
+    box(cell, METAL1, mn2.gate[2] - 0.1, mn2.gate[1], inner[2], mn2.gate[3])
+
+    # resistor to the left, its high head level with the PADP bus
+    res_x = well[0] - 1.0 - 0.18 - 2.0
+    res_y = padp_y - 0.28 - 1.67
+    pad_head, padp_head = rppd(cell, res_x, res_y, 2.0, 1.67)
+
+    # cell double ring
+    cell_inner, cell_outer, _ = double_ring(cell, res_x - 0.18 - 0.6, min(well[1], res_y - 0.61) - 0.4,
+                                                     well[2] + 0.4, well[3] + 0.4)
+
+    # PADP bus from MN2 drains to the resistor
+    box(cell, METAL2, padp_head[2] - 0.3, padp_y - 0.15, mn2.strip(5) + 0.145, padp_y + 0.15)
+    via1(cell, padp_head[2] - 0.2, padp_y)
+
+    # VDD bus from MN1 drains to both N+ rings
+    box(cell, METAL2, mn1.strip(1) - 0.145, vdd_y - 0.15, cell_outer[2] + 0.145, vdd_y + 0.15)
+    via1(cell, outer[2], vdd_y)
+    via1(cell, cell_outer[2], vdd_y)
+
+    # VSS link between the P+ rings
+    link_x = mn1.width + 0.45
+    box(cell, METAL2, link_x - 0.15, cell_inner[1] - 0.145, link_x + 0.15, inner[1] + 0.145)
+    via1(cell, link_x, inner[1])
+    via1(cell, link_x, cell_inner[1])
+
+    # ports
+    label(cell, "PAD", METAL1, (pad_head[0] + pad_head[2]) / 2, (pad_head[1] + pad_head[3]) / 2)
+    label(cell, "PADP", METAL1, (padp_head[0] + padp_head[2]) / 2, (padp_head[1] + padp_head[3]) / 2)
+    label(cell, "VDD", METAL1, cell_outer[2], (cell_outer[1] + cell_outer[3]) / 2)
+    label(cell, "VSS", METAL1, cell_inner[2], (cell_inner[1] + cell_inner[3]) / 2)
+    return cell
+
+
+def input_mux():
+    """Two T-switches and the select inverter; NMOS row below, PMOS row above, gate tracks between."""
+    cell = gdstk.Cell("input_mux")
+    nmos_y, pmos_y = 0.0, 6.6
+    low = {"SELB": -0.55, "REF": -0.55, "INP": -0.55, "PADP": -0.55, "MREF": -1.15, "MPAD": -1.15}
+    high = {"VDD": 9.15, "REF": 9.15, "INP": 9.15, "PADP": 9.15, "SELB": 9.75, "MREF": 9.75, "MPAD": 9.75}
+    gates = {"SEL_REF": 3.1, "SELB": 3.7}
+    spans = {}
+
+    def reach(channel, net, x):
+        """Widen the track of a net to take x."""
+        left, right = spans.get((channel, net), (x, x))
+        spans[channel, net] = (min(left, x), max(right, x))
+
+    # NMOS row: x, finger, fingers, even columns, odd columns, gate, gate stub x
+    nmos = [(0.70, 2.0, 2, "VSS", "SELB", "SEL_REF", 1.36),     # MIN
+            (6.16, 1.0, 2, "REF", "MREF", "SEL_REF", 6.8),      # MRN1
+            (8.00, 2.0, 4, "VSS", "MREF", "SELB", 9.3),         # MRS
+            (12.96, 1.0, 2, "INP", "MREF", "SEL_REF", 13.6),    # MRN2
+            (18.44, 1.0, 2, "INP", "MPAD", "SELB", 19.1),       # MPN2
+            (20.20, 2.0, 4, "VSS", "MPAD", "SEL_REF", 21.0),    # MPS
+            (28.16, 1.0, 2, "PADP", "MPAD", "SELB", 28.8)]      # MPN1
+    ring_y = -1.8
+    for x, finger, fingers, even, odd, gate, stub in nmos:
+        device = mos(cell, x, nmos_y, finger, fingers)
+        for column in range(fingers + 1):
+            net, centre = (even, odd)[column % 2], device.strip(column)
+            if net == "VSS":
+                drop(cell, centre, nmos_y, ring_y, via=False)
+            else:
+                drop(cell, centre, nmos_y, low[net])
+                reach("low", net, centre)
+        drop(cell, stub, device.gate[3], gates[gate])
+        reach("gate", gate, stub)
+
+    # PMOS row, flipped so that the gates face the NMOS
+    pmos = [(0.70, 4, "VDD", "SELB", "SEL_REF", 1.36),          # MIP
+            (6.16, 8, "REF", "MREF", "SELB", 9.3),              # MRP1
+            (12.96, 8, "INP", "MREF", "SELB", 15.5),            # MRP2
+            (18.44, 8, "INP", "MPAD", "SEL_REF", 21.0),         # MPP2
+            (28.16, 8, "PADP", "MPAD", "SEL_REF", None)]        # MPP1
+    for x, fingers, even, odd, gate, stub in pmos:
+        device = mos(cell, x, pmos_y, 2.0, fingers, pmos=True, flip=True)
+        for column in range(fingers + 1):
+            net, centre = (even, odd)[column % 2], device.strip(column)
+            drop(cell, centre, device.top, high[net])
+            reach("high", net, centre)
+        if stub is not None:
+            drop(cell, stub, device.gate[1], gates[gate])
+            reach("gate", gate, stub)
+        else:
+            gate_bar = device.gate
+
+    # MPP1 gate through Metal3, over its own rings
+    via1(cell, 31.0, (gate_bar[1] + gate_bar[3]) / 2)
+    track(cell, 30.9, 31.75, (gate_bar[1] + gate_bar[3]) / 2)
+    riser(cell, 31.6, gates["SEL_REF"], (gate_bar[1] + gate_bar[3]) / 2)
+    reach("gate", "SEL_REF", 31.6)
+
+    # wells, each tied to its own net
+    for left, right, tap, net in [(-0.31, 3.35, 0.0, "VDD"), (5.15, 10.85, 5.46, "REF"),
+                                  (12.65, 23.13, 17.74, "INP"), (27.15, 32.85, 27.46, "PADP")]:
+        box(cell, NWELL, left, pmos_y - 0.31, right, pmos_y + 2.31)
+        centre = well_tap(cell, tap, pmos_y, 2.0)
+        drop(cell, centre, pmos_y + 2.0, high[net])
+        reach("high", net, centre)
+
+    # PADP well in its own double ring
+    # PADP goes about 0.55 V below VSS in an undershoot and this well then injects into the substrate,
+    # so its own P+ and N+ rings collect the carriers before they reach the other devices.
+    block, block_outer, block_well = double_ring(cell, 26.85, 5.8, 33.15, 10.2)
+
+    # cell double ring
+    cell_inner, cell_outer, _ = double_ring(cell, -0.61, -1.55, block_well[2] + 0.3, block_well[3] + 0.3)
+    reach("high", "VDD", cell_outer[0])
+    via1(cell, cell_outer[0], high["VDD"])
+
+    # risers between the channels
+    for net, x in [("SELB", 2.5), ("REF", 5.9), ("MREF", 11.5), ("INP", 16.0), ("MPAD", 24.3), ("PADP", 29.9)]:
+        riser(cell, x, low[net], high[net])
+        reach("low", net, x)
+        reach("high", net, x)
+    via2(cell, 2.5, gates["SELB"])
+    reach("gate", "SELB", 2.5)
+
+    # tracks
+    for (channel, net), (left, right) in spans.items():
+        y = {"low": low, "high": high, "gate": gates}[channel][net]
+        track(cell, left - 0.145, right + 0.145, y)
+
+    # ties between the rings
+    box(cell, METAL2, block_outer[2] - 0.145, 7.35, cell_outer[2] + 0.145, 7.65)
+    via1(cell, block_outer[2], 7.5)
+    via1(cell, cell_outer[2], 7.5)
+    box(cell, METAL2, block[2] - 0.145, 8.15, cell_inner[2] + 0.145, 8.45)
+    via1(cell, block[2], 8.3)
+    via1(cell, cell_inner[2], 8.3)
+
+    # ports
+    label(cell, "PADP", METAL2, 30.9, high["PADP"])
+    label(cell, "REF", METAL2, 8.0, high["REF"])
+    label(cell, "SEL_REF", METAL2, 10.0, gates["SEL_REF"])
+    label(cell, "INP", METAL2, 20.0, high["INP"])
+    label(cell, "VDD", METAL1, cell_outer[2], 3.0)
+    label(cell, "VSS", METAL1, cell_inner[2], 3.0)
+    return cell
+
+
+CELLS = {"esd_secondary": esd_secondary, "input_mux": input_mux}
+
+
+def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, draw in CELLS.items():
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(draw())
+        library.write_gds(folder / f"{name}.gds")
+        print(f"wrote {folder / name}.gds")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
