@@ -49,9 +49,16 @@ demo: $(COSIM)
 		| grep -E '^ *(final_code|trip_point_v|trip_error_mv|cal_cycles)=' \
 		| sed 's/^ */  /' | grep . || { echo "no calibration figures in build/demo.log"; exit 1; }
 
+# both configurations side by side, so the single-threaded DRC overlaps the simulations
 check: all test gds
-	signoff run $(CONFIG)
-	signoff run $(CORE)
+	@start=$$(date +%s); \
+	signoff run $(CONFIG) > build/cotter_guard.log 2>&1 & guard=$$!; \
+	signoff run $(CORE) > build/cotter_core.log 2>&1 & core=$$!; \
+	wait $$core; core_status=$$?; core_time=$$(( $$(date +%s) - start )); \
+	wait $$guard; guard_status=$$?; guard_time=$$(( $$(date +%s) - start )); \
+	cat build/cotter_core.log; echo "cotter_core wall time: $$core_time s"; \
+	cat build/cotter_guard.log; echo "cotter_guard wall time: $$guard_time s"; \
+	test $$core_status = 0 && test $$guard_status = 0
 
 # one bench at one corner: make delay CORNER=slow_cold
 $(BENCHES): $(COSIM)
@@ -69,13 +76,13 @@ cal_pad_above_vdd: $(COSIM)
 # block benches at the corners and crossings, then the whole circuit at the crossings (outside CI)
 crossings: $(COSIM)
 	mkdir -p build/crossings
-	signoff sim $(CROSSCFG) core_trip core_delay --corner typical,slow_cold,fast_hot,$(CROSSING) \
+	signoff sim $(CROSSCFG) core_transfer core_delay --corner typical,slow_cold,fast_hot,$(CROSSING) \
 		--at vref=0.65,0.75 > build/crossings/core.log 2>&1 || { cat build/crossings/core.log; exit 1; }
 	signoff sim $(CROSSCFG) input_mux clamp_powerup core_supply --corner typical,slow_cold,fast_hot,$(CROSSING) \
 		> build/crossings/blocks.log 2>&1 || { cat build/crossings/blocks.log; exit 1; }
 	signoff sim $(CROSSCFG) calibrate delay --corner $(CROSSING) --at vref=0.65,0.75 --samples 0 \
 		> build/crossings/whole.log 2>&1 || { cat build/crossings/whole.log; exit 1; }
-	grep -h -E '^(row|core_|input_mux|clamp_|calibrate|delay)' build/crossings/*.log
+	grep -h -E '^(row|core_|input_mux|clamp_|calibrate|delay)' build/crossings/core.log build/crossings/blocks.log build/crossings/whole.log
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
-* receiver core trim transfer and tail margin
-.param code=0 half=0
+* receiver core trip point after a 6-bit search
+.param code=32 half=1
 
 * supply and reference
 vsup VDD 0 {vdd}
@@ -14,6 +14,8 @@ rmidb MID 0 100k
 xcmp INP INM NBIAS TRIMP TRIMN OUT VDD 0 comparator
 xdac T0 T1 T2 T3 T4 T5 HALF NBIAS TRIMP TRIMN VDD 0 trim_dac
 xload LOADX OUT VDD 0 sg13g2_buf_1
+xwire_trimp TRIMP 0 cparasitic c=2f
+xwire_trimn TRIMN 0 cparasitic c=2f
 
 * code
 vt0 T0 0 {vdd*(code-2*floor(code/2))}
@@ -26,47 +28,33 @@ vhalf HALF 0 {vdd*half}
 
 .control
 set num_threads=1
-save v(out) v(mid) v(inp) v(inm) v(trimp) v(trimn) v(xcmp.tail) v(nbias) v(xdac.g5) v(xdac.g4)
+save v(out) v(mid)
 
-* sweep the trip point at four codes
-foreach c 0 31 32 63
-  alterparam code=$c
+* search as the logic does: both inputs on REF, half-step unit on, drop a bit while OUT is high
+let code = 0
+foreach bit 32 16 8 4 2 1
+  let trial = code + $bit
+  alterparam code = $&trial
   reset
-  dc vin -0.15 0.15 0.0002
-  meas dc trip when v(out)=v(mid) rise=1
-  let trip_mv = trip*1000
-  set trip{$c} = "$&trip_mv"
-  echo "trip_code{$c}_mv = $&trip_mv"
+  op
+  if v(out) < v(mid)
+    let code = trial
+  end
 end
+echo "final_code = $&code"
 
-* check the half-step unit at code 32
-alterparam code=32
-alterparam half=1
+* sweep the input up through the trip point with the half-step unit dumped
+alterparam code = $&code
+alterparam half = 0
 reset
-dc vin -0.15 0.15 0.0002
+dc vin -0.05 0.05 0.0001
+let trip = -1
 meas dc trip when v(out)=v(mid) rise=1
-let trip_half_mv = trip*1000
-echo "trip_code32_half_mv = $&trip_half_mv"
-
-* derive the step
-let step_mv = ($trip0 - $trip63)/63
-let step_mid_mv = $trip31 - $trip32
-let half_step_mv = trip_half_mv - $trip32
-let offset_mv = ($trip31 + $trip32)/2
-print step_mv step_mid_mv half_step_mv offset_mv
-
-* tail margin at balance, normal mode
-alterparam half=0
-reset
-op
-let tail_vds = v(xcmp.tail)
-let tail_vdsat = @n.xcmp.xm3.nsg13_lv_nmos[vdss]
-let tail_margin = tail_vds - tail_vdsat
-print tail_vds tail_vdsat tail_margin
-
-* unit margin on each side at code 32
-let unit_margin_trimp = v(xdac.g5) - @n.xdac.xu5_0.nsg13_lv_nmos[vdss]
-let unit_margin_trimn = v(xdac.g4) - @n.xdac.xu4_0.nsg13_lv_nmos[vdss]
-print unit_margin_trimp unit_margin_trimn
+if trip = -1
+  echo "ERROR: no rising trip point after the search"
+  quit 1
+end
+let trip_error_mv = trip*1000
+echo "trip_error_mv = $&trip_error_mv"
 .endc
 .end
