@@ -62,3 +62,33 @@ The input pair dropped out of saturation at low supply
    delay at slow_cold of 4.43 ns at REF 0.70 V and 4.65 ns at REF 0.65 V, against 4.27 and 4.49 ns
    before.
 
+
+Delay margin at slow_cold
+   The whole-circuit delay was 4.65 ns at slow_cold and REF 0.65 V, 7% under the 5 ns row, and the
+   floorplan's wire estimates on the bit nets (3 to 14 fF instead of 1.2 to 5.8 fF) would have taken
+   it past the row. The trials below ran ``benches/blocks/core_delay.sp`` at slow_cold and REF
+   0.65 V on trial copies of the cells, worse edge at code 32 unless a code is named.
+
+   1. Bias current that holds at slow_cold. The rhigh bias resistor (-2300 ppm/K, wcs) gave 5.2 uA
+      at slow_cold against 9.5 uA at typical. An rppd string gives 7.4 uA there, which took the
+      delay from 4.10 to 3.25 ns. Not enough on its own with the floorplan wires, but kept.
+   2. Smaller input pair and mirror (8 um and 6 um instead of 12 um). The delay moved by less
+      than 0.1 ns. Most of TRIMN's load was the DAC, since every clear bit's switch sits in triode
+      and hangs that bit's net and unit drains on TRIMN. Dropped.
+   3. A class-A second stage (PMOS common source matched to the mirror, sink from NBIAS) in place
+      of the first inverter, so that its threshold tracks the first stage's balance. The rising edge
+      took 3.79 ns, because a sink of a few uA slews the stage node slowly. Dropped.
+   4. Fix: the bit switches are driven from VCAS, a tap of the bias string about 0.75 V above
+      VSS, so each switch saturates and acts as a cascode. The bit nets no longer follow TRIMN or
+      TRIMP. At code 0 the delay fell from 4.46 to 2.96 ns. The first inverter is now 1.5 um /
+      1 um, which moves its threshold less under a slow input, and the tail is 80 fingers. The
+      schematic with the floorplan wires gives a worst delay of 3.59 ns over codes 0, 31, 32 and
+      63 (code 63, falling), and ``signoff sim`` of the delay bench gives 3.16 ns for the whole
+      circuit at slow_cold and REF 0.65 V.
+
+Trim step fell below 1.2 mV with the larger tail
+   With the bias diode rebuilt from 32 DAC units and the tail at 88 fingers, the tail carried 6
+   times the bias current and the step fell to 1.07 mV at slow_cold and REF 0.75 V
+   (``benches/blocks/core_transfer.sp``). The tail is now 80 fingers, and the cascode tap moved one
+   segment up, which raised the least unit margin Vds - Vdsat from 0.04 to 0.12 V at slow_cold. The
+   step is 1.23 to 1.58 mV over the three corners.

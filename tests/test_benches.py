@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Bench measurement tests
 
-Runs the whole-circuit benches on a behavioural stand-in with known answers.
+Runs the whole-circuit and block benches on behavioural stand-ins with known answers.
 """
 
 import os
@@ -16,6 +16,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 WORK = ROOT / "build" / "test_benches"
 HEADER = """.param vdd=1.2 vref=0.7
 .lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .options method=gear reltol=1e-4
 """
@@ -23,14 +24,15 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
 
 def run(name, bench, **params):
-    """Run one bench on the stand-in and return (exit code, figures)."""
+    """Run one bench on a stand-in and return (exit code, figures)."""
     folder = WORK / name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder)
 
     # set the stand-in's parameters
-    stand_in = (ROOT / "tests/cases/stand_in_guard.spice").read_text()
+    stand_in_file = "stand_in_core.spice" if bench.startswith("blocks/") else "stand_in_guard.spice"
+    stand_in = (ROOT / "tests/cases" / stand_in_file).read_text()
     for key, value in params.items():
         stand_in, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", stand_in, count=1)
         assert count == 1, f"stand-in has no parameter {key}"
@@ -42,7 +44,8 @@ def run(name, bench, **params):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     deck = deck.replace("../cells/cotter_guard.spice", "stand_in.spice")
     title, rest = deck.split("\n", 1)
-    (folder / "deck.sp").write_text(f"{title}\n{HEADER}{rest}")
+    include = ".include stand_in.spice\n" if bench.startswith("blocks/") else ""
+    (folder / "deck.sp").write_text(f"{title}\n{HEADER}{include}{rest}")
 
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
@@ -121,6 +124,55 @@ def main():
     expect("function clean", code == 0 and figures.get("errors") == 0, figures.get("errors"))
     code, figures = run("function_offset", "function", offset=0.080)
     expect("function offset", figures.get("errors") == 4, figures.get("errors"))
+
+    # core trip: the search leaves the same codes as the logic, then the swept trip point
+    print("core trip, offset +12.4 mV and -12.4 mV, step 1.5 mV")
+    code, figures = run("core_trip_positive", "blocks/core_trip", offset=0.0124)
+    expect("core trip positive runs", code == 0, f"exit {code}")
+    expect("core trip positive code", figures.get("final_code") == 40, figures.get("final_code"))
+    expect("core trip positive error", near(figures.get("trip_error_mv"), -0.35, 0.1),
+           figures.get("trip_error_mv"))
+    code, figures = run("core_trip_negative", "blocks/core_trip", offset=-0.0124)
+    expect("core trip negative code", figures.get("final_code") == 23, figures.get("final_code"))
+    expect("core trip negative error", near(figures.get("trip_error_mv"), 0.35, 0.1),
+           figures.get("trip_error_mv"))
+    code, figures = run("core_trip_stuck", "blocks/core_trip", stuck=1)
+    expect("core trip stuck fails", code != 0 and "trip_error_mv" not in figures, f"exit {code}")
+
+    # core delay: the worst of both edges over the four codes, slow edge and slow code in both orders
+    print("core delay, rising 2 ns and falling 1 ns, then swapped, then one slow code first and last")
+    code, figures = run("core_delay_rise", "blocks/core_delay", rise="2n", fall="1n")
+    expect("core delay rise runs", code == 0, f"exit {code}")
+    expect("core delay picks rise", near(figures.get("delay_ns"), 2.05, 0.1)
+           and near(figures.get("fall_code32_ns"), 1.05, 0.1), figures.get("delay_ns"))
+    code, figures = run("core_delay_fall", "blocks/core_delay", rise="1n", fall="2n")
+    expect("core delay picks fall", near(figures.get("delay_ns"), 2.05, 0.1)
+           and near(figures.get("rise_code32_ns"), 1.05, 0.1), figures.get("delay_ns"))
+    code, figures = run("core_delay_code0", "blocks/core_delay", rise="1n", fall="1n", slow_code=0)
+    expect("core delay picks code 0", near(figures.get("delay_ns"), 2.05, 0.1)
+           and near(figures.get("rise_code63_ns"), 1.05, 0.1), figures.get("delay_ns"))
+    code, figures = run("core_delay_code63", "blocks/core_delay", rise="1n", fall="1n", slow_code=63)
+    expect("core delay picks code 63", near(figures.get("delay_ns"), 2.05, 0.1)
+           and near(figures.get("rise_code0_ns"), 1.05, 0.1), figures.get("delay_ns"))
+    code, figures = run("core_delay_stuck", "blocks/core_delay", stuck=1)
+    expect("core delay stuck fails", code != 0 and "delay_ns" not in figures, f"exit {code}")
+
+    # secondary leakage: 1.2 V across 10 Mohm is 120 nA, at either pad state
+    print("secondary leakage, 10 Mohm with the pad high, then 8 Mohm with the pad low")
+    code, figures = run("secondary_high", "blocks/secondary", rhigh="10meg", rlow="1e12")
+    expect("secondary high runs", code == 0, f"exit {code}")
+    expect("secondary high known", near(figures.get("leakage_na"), 120.0, 2.0), figures.get("leakage_na"))
+    code, figures = run("secondary_low", "blocks/secondary", rhigh="1e12", rlow="8meg")
+    expect("secondary low known", near(figures.get("leakage_na"), 150.0, 2.5)
+           and near(figures.get("pad_high_na"), 0.0, 1.0), figures.get("leakage_na"))
+
+    # mux error: the larger magnitude with its sign, in both orders
+    print("mux error, +3 mV over and -5 mV under, then +5 mV and -3 mV")
+    code, figures = run("mux_under", "blocks/mux", over=0.003, under=-0.005)
+    expect("mux runs", code == 0, f"exit {code}")
+    expect("mux picks under", near(figures.get("ref_error_mv"), -5.0, 0.05), figures.get("ref_error_mv"))
+    code, figures = run("mux_over", "blocks/mux", over=0.005, under=-0.003)
+    expect("mux picks over", near(figures.get("ref_error_mv"), 5.0, 0.05), figures.get("ref_error_mv"))
 
     print(f"{len(failures)} failed" if failures else "all bench measurement tests passed")
     return 1 if failures else 0
