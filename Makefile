@@ -13,7 +13,7 @@ TABLES  := build/tables/.done
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all demo check test tables logic gds signoff crossings cal_pad_above_vdd clean $(BENCHES)
+.PHONY: all demo check test tables logic gds plots signoff crossings cal_pad_above_vdd clean $(BENCHES)
 
 all: $(COSIM) $(TABLES)
 
@@ -36,6 +36,10 @@ tables: $(TABLES)
 # draw the core cells
 gds:
 	python3 layout/core.py build/gds
+
+# picture of the drawn core for the README
+plots: gds
+	klayout -zz -r tools/plot_core.py -rd folder=build/gds -rd out=doc/plots/core.png
 
 test: $(COSIM)
 	python3 tests/test_device_tables.py
