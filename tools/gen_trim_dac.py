@@ -17,13 +17,6 @@ RESISTOR_W = "0.5u"
 RESISTOR_L = "24u"
 CASCODE_TAP = 5
 
-# Floorplan wire estimates in fF. Each bit's units lie in rows of the array, so its net runs
-# the rows' length to the switch column at the array's edge; TRIMP and TRIMN only run along it.
-BIT_WIRE_FF = {0: 3, 1: 5, 2: 6, 3: 8, 4: 10, 5: 14}
-HALF_WIRE_FF = 3
-TRIM_WIRE_FF = 3
-NBIAS_WIRE_FF = 15
-
 
 def switch_width(count):
     return f"{max(0.15, 0.075 * count):g}u"
@@ -52,7 +45,6 @@ def bias():
     for index in range(DIODE_UNITS):
         note = " $ the DAC's unit, so a unit sinks 1/32 of the bias current" if index == 0 else ""
         lines.append(f"XB{index} NBIAS NBIAS VSS VSS sg13_lv_nmos w={UNIT_W} l={UNIT_L} ng=1{note}")
-    lines.append(f"XWB NBIAS VSS cparasitic c={NBIAS_WIRE_FF}f")
     return lines
 
 
@@ -76,7 +68,6 @@ def netlist():
         lines.append(f"XSN{bit} TRIMN T{bit}B {group} VSS sg13_lv_nmos w={width} l={SWITCH_L}"
                      " $ same as XSP for equal steering")
         lines += [unit(f"{bit}_{index}", group) for index in range(count)]
-        lines.append(f"XW{bit} {group} VSS cparasitic c={BIT_WIRE_FF[bit]}f")
 
     lines += ["", "* half-step unit, dumped to VDD while HALF is low"]
     lines += inverter("HALF", "HALFB")
@@ -84,11 +75,6 @@ def netlist():
     lines.append(f"XSH TRIMN HALFC GH VSS sg13_lv_nmos w={switch_width(1)} l={SWITCH_L} $ same as the bit switches")
     lines.append(f"XSD VDD HALFB GH VSS sg13_lv_nmos w={switch_width(1)} l={SWITCH_L} $ same as the bit switches")
     lines.append(unit("H", "GH"))
-    lines.append(f"XWH GH VSS cparasitic c={HALF_WIRE_FF}f")
-
-    lines += ["", "* switch column wires"]
-    lines.append(f"XWP TRIMP VSS cparasitic c={TRIM_WIRE_FF}f")
-    lines.append(f"XWN TRIMN VSS cparasitic c={TRIM_WIRE_FF}f")
     lines.append(".ends trim_dac")
     return "\n".join(lines) + "\n"
 
