@@ -55,6 +55,7 @@ def spread(start, end, size, space):
 
 def cuts(cell, layer, x0, y0, x1, y1, size=CUT, space=CUT_SPACE):
     """Array of square cuts inside a rectangle."""
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
     for x in spread(x0, x1, size, space):
         for y in spread(y0, y1, size, space):
             box(cell, layer, x, y, x + size, y + size)
@@ -165,9 +166,9 @@ def drop(cell, x, y0, y1, via=True):
         via1(cell, x, y1)
 
 
-def track(cell, x0, x1, y):
-    """Horizontal Metal2 wire 0.3 um wide."""
-    box(cell, METAL2, x0, y - 0.15, x1, y + 0.15)
+def track(cell, x0, x1, y, width=0.3):
+    """Horizontal Metal2 wire, 0.3 um wide unless given."""
+    box(cell, METAL2, x0, y - width / 2, x1, y + width / 2)
 
 
 def riser(cell, x, y0, y1):
@@ -361,7 +362,304 @@ def input_mux():
     return cell
 
 
-CELLS = {"esd_secondary": esd_secondary, "input_mux": input_mux}
+# trim DAC unit array and switch column
+UNIT_W = 0.6
+UNIT_L = 2.0
+UNIT_PITCH = UNIT_L + 0.38
+PAIR = 2 * UNIT_PITCH + 0.30
+PAIR_PITCH = PAIR + 0.30
+TRACK_PITCH = 1.0
+TRACK_WIDTH = 0.2
+SWITCH_PITCH = 0.8
+
+
+def stack(cell, x, y):
+    """Via1 and Via2 on one spot, with a Metal2 pad wide enough for its minimum area."""
+    via1(cell, x, y)
+    via2(cell, x, y)
+    box(cell, METAL2, x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+
+
+def split_pair(cell, x, top, finger, heads, pmos=False):
+    """Two transistors sharing the middle diffusion, each gate on its own contact head above the Activ.
+
+    Returns the centres of the three strips. Under 0.3 um the contacts sit on pads of 0.3 um, as in the
+    kit's PCell.
+    """
+    bottom = top - finger
+    pad = max(0.0, (0.30 - finger) / 2)
+    strips = [x + 0.15 + n * SWITCH_PITCH for n in range(3)]
+    box(cell, ACTIV, x, bottom, x + 2 * SWITCH_PITCH + 0.30, top)
+    for centre in strips:
+        box(cell, ACTIV, centre - 0.15, bottom - pad, centre + 0.15, top + pad)
+        box(cell, METAL1, centre - 0.08, bottom - pad, centre + 0.08, top + pad)
+        cuts(cell, CONT, centre - 0.08, bottom - pad + 0.07, centre + 0.08, top + pad - 0.07)
+
+    # gates, each up to its own head
+    for centre, head in zip((x + 0.55, x + 0.55 + SWITCH_PITCH), heads):
+        box(cell, GATPOLY, centre - 0.065, bottom - 0.18, centre + 0.065, head)
+        box(cell, GATPOLY, centre - 0.15, head - 0.15, centre + 0.15, head + 0.15)
+        box(cell, CONT, centre - 0.08, head - 0.08, centre + 0.08, head + 0.08)
+        box(cell, METAL1, centre - 0.145, head - 0.145, centre + 0.145, head + 0.175)
+        via1(cell, centre, head)
+
+    if pmos:
+        box(cell, PSD, x - 0.18, bottom - 0.30, x + 2 * SWITCH_PITCH + 0.48, top + 0.30)
+    return strips
+
+
+def unit_row(cell, x, base, direction, drains, tracks, via=True):
+    """Eighteen unit NMOS in pairs that share a source, gates on a poly bar below the Activ.
+
+    direction -1 mirrors the row about base. drains names each unit's drain net: a unit on VSS is a dummy
+    with its gate on VSS, the rest have their gates on NBIAS, and a unit on NBIAS is a diode. tracks maps
+    a net to the height of its Metal2 track above the Activ. Returns each track's span and the spot for
+    the NBIAS via on the bar.
+    """
+    level = lambda v: base + direction * v
+    gates, strips = [], []
+    for pair in range(9):
+        left = x + pair * PAIR_PITCH
+        box(cell, ACTIV, left, level(0), left + PAIR, level(UNIT_W))
+        for column, net in enumerate((drains[2 * pair], "VSS", drains[2 * pair + 1])):
+            centre = left + 0.15 + column * UNIT_PITCH
+            box(cell, METAL1, centre - 0.08, level(0), centre + 0.08, level(UNIT_W))
+            cuts(cell, CONT, centre - 0.08, level(0.07), centre + 0.08, level(UNIT_W - 0.07))
+            strips.append((centre, net))
+        for finger in range(2):
+            gate = left + 0.34 + finger * UNIT_PITCH
+            box(cell, GATPOLY, gate, level(-0.52), gate + UNIT_L, level(UNIT_W + 0.18))
+            cuts(cell, CONT, gate + 0.07, level(-0.45), gate + UNIT_L - 0.07, level(-0.29))
+            gates.append(gate)
+
+    # gate bars, split where a dummy's gate goes to VSS
+    nets = ["VSS" if drain == "VSS" else "NBIAS" for drain in drains]
+    first = 0
+    bars = []
+    for unit in range(1, len(drains) + 1):
+        if unit < len(drains) and nets[unit] == nets[first]:
+            continue
+        left, right = gates[first], gates[unit - 1] + UNIT_L
+        box(cell, GATPOLY, left, level(-0.52), right, level(-0.22))
+        if first == 0:
+            left = x + 0.07
+        if unit == len(drains):
+            right = x + 8 * PAIR_PITCH + PAIR - 0.07
+        box(cell, METAL1, left, level(-0.50), right, level(-0.24))
+        bars.append((left, right, nets[first]))
+        first = unit
+
+    # strips down into their own bar, up to their track
+    spans = {}
+    for centre, net in strips:
+        if any(left <= centre <= right and net == bar for left, right, bar in bars):
+            box(cell, METAL1, centre - 0.08, level(-0.37), centre + 0.08, level(0))
+        if net in tracks:
+            box(cell, METAL1, centre - 0.08, level(UNIT_W), centre + 0.08, level(tracks[net]))
+            if via:
+                via1(cell, centre, level(tracks[net]))
+            low, high = spans.get(net, (centre, centre))
+            spans[net] = (min(low, centre), max(high, centre))
+    nbias = (gates[16] + UNIT_L / 2, level(-0.37)) if "NBIAS" in nets else None
+    return spans, nbias
+
+
+def trim_dac():
+    """Unit array with the bias diodes, switch column on the comparator's side, bias resistor on the other."""
+    cell = gdstk.Cell("trim_dac")
+
+    # rows from the middle out, every bit about the array's centre
+    middle = ["G4", "G3", "G4", "G2", "G4", "G3", "G4", "G1", "G0", "G4", "G3", "G4", "G2", "G4", "G3", "G4"]
+    rows = [(middle, ["VSS", "G4", "G3", "G2", "G1", "G0"]),
+            (["G5"] * 16, ["VSS", "G5"]),
+            (["NBIAS"] * 16, ["VSS"])]
+
+    # switch bands from the top: bit net, input, switch width
+    bands = [("G5", "T5", 2.4), ("G4", "T4", 1.2), ("G3", "T3", 0.6), ("G2", "T2", 0.3),
+             ("G1", "T1", 0.15), ("G0", "T0", 0.15), ("GH", "HALF", 0.15)]
+    heights = [1.18 + max(width, 0.3) + 1.85 + (0.6 if net == "GH" else 0) for net, _, width in bands]
+    column_top = (sum(heights) + 0.3 * (len(bands) - 1)) / 2
+    edge = column_top + 1.0
+
+    # unit rows, the lower half mirrored, so G0 and GH trade places
+    tracks = []
+    nbias_taps = []
+    for direction in (1, -1):
+        base = 1.0
+        for units, names in rows:
+            if direction < 0 and units is middle:
+                units = ["GH" if net == "G0" else net for net in reversed(middle)]
+                names = ["GH" if net == "G0" else net for net in names]
+            levels = {net: 1.25 + TRACK_PITCH * k for k, net in enumerate(names)}
+            spans, tap = unit_row(cell, 0, direction * base, direction, ["VSS"] + units + ["VSS"], levels)
+            tracks += [(net, spans[net], direction * (base + levels[net])) for net in spans]
+            nbias_taps.append(tap)
+            base += 2.22 + TRACK_PITCH * (len(names) - 1)
+        unit_row(cell, 0, direction * base, direction, ["VSS"] * 18, {"VSS": edge + 0.25 - base}, via=False)
+
+    # substrate tie along the middle of the array
+    right = 8 * PAIR_PITCH + PAIR
+    ground = -1.0
+    box(cell, ACTIV, -0.5, -0.15, right, 0.15)
+    box(cell, PSD, -0.6, -0.25, right + 0.1, 0.25)
+    box(cell, METAL1, ground - 0.145, -0.15, right, 0.15)
+    cuts(cell, CONT, -0.43, -0.08, right - 0.07, 0.08, space=0.2)
+    stack(cell, ground, 0)
+
+    # bias resistor, VDD end at the far left, NBIAS end beside the array
+    segments = [-2.7 - 1.5 * (7 - n) for n in range(8)]
+    heads = [rppd(cell, x, -12.0, 0.5, 24.0) for x in segments]
+    for n in range(7):
+        low, high = heads[n][n % 2 == 0], heads[n + 1][n % 2 == 0]
+        box(cell, METAL1, low[0], low[1], high[2], low[3])
+    cascode = ((segments[2] + segments[3]) / 2 + 0.25, (heads[2][1][1] + heads[2][1][3]) / 2)
+    bias_end = ((heads[7][0][0] + heads[7][0][2]) / 2, (heads[7][0][1] + heads[7][0][3]) / 2)
+    supply_end = ((heads[0][0][0] + heads[0][0][2]) / 2, (heads[0][0][1] + heads[0][0][3]) / 2)
+
+    # riser columns between the array and the switches
+    spine = right + 0.8
+    order = ["G0", "G5", "G2", "G4", "G3", "G1", "GH"]
+    risers = {net: spine + 0.7 * (n + 1) for n, net in enumerate(order)}
+    reach = {net: [] for net in order + ["NBIAS"]}
+    switch_x = risers["GH"] + 0.8
+    inverter_n, inverter_p = switch_x + 3.1, switch_x + 6.6
+    tap_x = inverter_p + 2.4
+
+    # switch bands: switch pair, NMOS pair, PMOS pair in the well
+    top = column_top
+    first_s1, last_bit_s1 = None, None
+    for (net, name, width), height in zip(bands, heights):
+        half = net == "GH"
+        finger = max(width, 0.3)
+        device_top = top - 1.18
+        head1, head2 = device_top + 0.40, device_top + 1.00
+        s1 = device_top - finger - 0.5
+        s2, s3, s4 = s1 - 0.6, s1 - 1.2, s1 - 1.8
+        low = device_top - width - max(0.0, (0.30 - width) / 2)
+
+        switch = split_pair(cell, switch_x, device_top, width, (head2, head1) if half else (head1, head2))
+        nmos = split_pair(cell, inverter_n, device_top, 0.3, (head1, head2))
+        pmos = split_pair(cell, inverter_p, device_top, 0.3, (head1, head2), pmos=True)
+
+        # switch strips: TRIMP (VDD for the half-step unit), the bit net, TRIMN
+        if half:
+            drop(cell, switch[0], low, s4)
+            box(cell, METAL2, switch[0] - 0.15, -edge - RING - RING_GAP - RING / 2, switch[0] + 0.15, s4)
+            via1(cell, switch[0], -edge - RING - RING_GAP - RING / 2)
+        else:
+            drop(cell, switch[0], low, s1, via=False)
+            stack(cell, switch[0], s1)
+            last_bit_s1 = s1
+        drop(cell, switch[1], low, s2)
+        track(cell, risers[net] - 0.145, switch[1] + 0.145, s2)
+        reach[net].append(s2)
+        drop(cell, switch[2], low, s1, via=False)
+        stack(cell, switch[2], s1)
+        first_s1 = first_s1 or s1
+
+        # inverter strips: first output, supply, second output
+        for device in (nmos, pmos):
+            drop(cell, device[0], device_top - 0.3, s3)
+            drop(cell, device[1], device_top - 0.3, s1, via=False)
+            stack(cell, device[1], s1)
+            drop(cell, device[2], device_top - 0.3, s2)
+
+        # second output to the switch gate that follows the input
+        jog = switch_x + 2.5
+        gate = switch[1] + 0.4 if half else switch[0] + 0.4
+        track(cell, gate - 0.145, jog + 0.145, head1)
+        via1(cell, jog, head1)
+        drop(cell, jog, head1, s2)
+        track(cell, jog - 0.145, pmos[2] + 0.145, s2)
+
+        # first output to the second inverter and the other switch gate
+        jog = inverter_n + 2.7
+        gate = switch[0] + 0.4 if half else switch[1] + 0.4
+        track(cell, gate - 0.145, pmos[1] + 0.545, head2)
+        via1(cell, jog, head2)
+        drop(cell, jog, head2, s3)
+        track(cell, nmos[0] - 0.145, pmos[0] + 0.145, s3)
+
+        # input
+        track(cell, nmos[0] + 0.255, pmos[0] + 0.545, head1)
+        label(cell, name, METAL2, inverter_n + 2.0, head1)
+        top -= height + 0.3
+    column_bottom = top + 0.3
+
+    # switch column lines
+    outer = edge + RING + RING_GAP + RING / 2
+    inner = edge + RING / 2
+    box(cell, METAL3, switch_x, last_bit_s1 - 0.15, switch_x + 0.3, first_s1 + 0.15)
+    box(cell, METAL3, switch_x + 1.6, s1 - 0.15, switch_x + 1.9, first_s1 + 0.15)
+    label(cell, "TRIMP", METAL3, switch_x + 0.15, 0)
+    label(cell, "TRIMN", METAL3, switch_x + 1.75, 0)
+    box(cell, METAL3, inverter_n + 0.8, -inner - 0.15, inverter_n + 1.1, inner + 0.15)
+    stack(cell, inverter_n + 0.95, inner)
+    stack(cell, inverter_n + 0.95, -inner)
+    cascode_y = column_top + 0.45
+    box(cell, METAL3, inverter_p + 0.8, s1 - 0.15, inverter_p + 1.1, cascode_y + 0.15)
+    via2(cell, inverter_p + 0.95, cascode_y)
+
+    # PMOS well with its tap, tied to the N+ ring over the P+ ring
+    box(cell, NWELL, inverter_p - 1.1, column_bottom - 0.4, tap_x + 0.61, column_top + 0.4)
+    well_tap(cell, tap_x, column_bottom - 0.1, column_top - column_bottom + 0.2)
+    via1(cell, tap_x + 0.15, column_top)
+    box(cell, METAL2, tap_x, column_top, tap_x + 0.3, outer)
+    via1(cell, tap_x + 0.15, outer)
+
+    # bit tracks into their risers, VSS tracks into the ground spine
+    for net, (low, high), y in tracks:
+        if net == "VSS":
+            track(cell, ground - 0.145, high + 0.145, y, TRACK_WIDTH)
+            via2(cell, ground, y)
+        else:
+            track(cell, low - 0.145, risers[net] + 0.145, y, TRACK_WIDTH)
+            reach[net].append(y)
+
+    # risers, with one Via2 where a stub lands next to its own track
+    for net, x in risers.items():
+        points = sorted(reach[net])
+        box(cell, METAL3, x - 0.15, points[0] - 0.15, x + 0.15, points[-1] + 0.15)
+        for y, above in zip(points, points[1:] + [None]):
+            if above is not None and above - y < 0.6:
+                box(cell, METAL2, x - 0.145, y, x + 0.145, above)
+            else:
+                via2(cell, x, y)
+    box(cell, METAL3, ground - 0.15, -inner - 0.15, ground + 0.15, inner + 0.15)
+    stack(cell, ground, inner)
+    stack(cell, ground, -inner)
+
+    # NBIAS: bars into the spine, spine to the resistor's low end
+    bias_y = -cascode_y
+    for x, y in nbias_taps:
+        via1(cell, x, y)
+        track(cell, x - 0.145, spine + 0.145, y)
+        via2(cell, spine, y)
+    via1(cell, *bias_end)
+    box(cell, METAL2, bias_end[0] - 0.15, bias_y, bias_end[0] + 0.15, bias_end[1])
+    track(cell, bias_end[0] - 0.15, spine + 0.145, bias_y)
+    via2(cell, spine, bias_y)
+    box(cell, METAL3, spine - 0.15, bias_y - 0.15, spine + 0.15, max(y for _, y in nbias_taps) + 0.15)
+    label(cell, "NBIAS", METAL3, spine, 0)
+
+    # VCAS from the tap between the third and fourth segment to the PMOS sources
+    via1(cell, *cascode)
+    box(cell, METAL2, cascode[0] - 0.15, cascode[1], cascode[0] + 0.15, cascode_y)
+    track(cell, cascode[0] - 0.15, inverter_p + 0.95 + 0.145, cascode_y)
+
+    # VDD end of the resistor down to the N+ ring
+    via1(cell, *supply_end)
+    box(cell, METAL2, supply_end[0] - 0.15, -outer, supply_end[0] + 0.15, supply_end[1])
+    via1(cell, supply_end[0], -outer)
+
+    # cell double ring
+    ring_inner, ring_outer, _ = double_ring(cell, segments[0] - 0.78, -edge, tap_x + 0.91, edge)
+    label(cell, "VDD", METAL1, ring_outer[0], 0)
+    label(cell, "VSS", METAL1, ring_inner[0], 0)
+    return cell
+
+
+CELLS = {"esd_secondary": esd_secondary, "input_mux": input_mux, "trim_dac": trim_dac}
 
 
 def main(folder):
