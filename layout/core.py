@@ -468,11 +468,10 @@ def trim_dac():
     """Unit array with the bias diodes, switch column on the comparator's side, bias resistor on the other."""
     cell = gdstk.Cell("trim_dac")
 
-    # rows from the middle out, every bit about the array's centre
-    middle = ["G4", "G3", "G4", "G2", "G4", "G3", "G4", "G1", "G0", "G4", "G3", "G4", "G2", "G4", "G3", "G4"]
-    rows = [(middle, ["VSS", "G4", "G3", "G2", "G1", "G0"]),
-            (["G5"] * 16, ["VSS", "G5"]),
-            (["NBIAS"] * 16, ["VSS"])]
+    # rows from the middle out, upper half then lower half, every bit about the array's centre
+    upper = ["G4", "G3", "G4", "G2", "G4", "G3", "G4", "G1", "G0", "G4", "G3", "G4", "G2", "G4", "G3", "G4"]
+    lower = ["G4", "G3", "G4", "G2", "G4", "G3", "G4", "GH", "G1", "G4", "G3", "G4", "G2", "G4", "G3", "G4"]
+    halves = {1: upper, -1: lower}
 
     # switch bands from the top: bit net, input, switch width
     bands = [("G5", "T5", 2.4), ("G4", "T4", 1.2), ("G3", "T3", 0.6), ("G2", "T2", 0.3),
@@ -481,15 +480,15 @@ def trim_dac():
     column_top = (sum(heights) + 0.3 * (len(bands) - 1)) / 2
     edge = column_top + 1.0
 
-    # unit rows, the lower half mirrored, so G0 and GH trade places
+    # unit rows, the lower half mirrored about the substrate tie
     tracks = []
     nbias_taps = []
-    for direction in (1, -1):
+    for direction, middle in halves.items():
+        rows = [(middle, ["VSS", "G4", "G3", "G2", "G1", "G0" if "G0" in middle else "GH"]),
+                (["G5"] * 16, ["VSS", "G5"]),
+                (["NBIAS"] * 16, ["VSS"])]
         base = 1.0
         for units, names in rows:
-            if direction < 0 and units is middle:
-                units = ["GH" if net == "G0" else net for net in reversed(middle)]
-                names = ["GH" if net == "G0" else net for net in names]
             levels = {net: 1.25 + TRACK_PITCH * k for k, net in enumerate(names)}
             spans, tap = unit_row(cell, 0, direction * base, direction, ["VSS"] + units + ["VSS"], levels)
             tracks += [(net, spans[net], direction * (base + levels[net])) for net in spans]
