@@ -395,7 +395,7 @@ def split_pair(cell, x, top, finger, heads, pmos=False):
         box(cell, METAL1, centre - 0.08, bottom - pad, centre + 0.08, top + pad)
         cuts(cell, CONT, centre - 0.08, bottom - pad + 0.07, centre + 0.08, top + pad - 0.07)
 
-    # gates, each up to its own head
+    # run each gate up to its own head
     for centre, head in zip((x + 0.55, x + 0.55 + SWITCH_PITCH), heads):
         box(cell, GATPOLY, centre - 0.065, bottom - 0.18, centre + 0.065, head)
         box(cell, GATPOLY, centre - 0.15, head - 0.15, centre + 0.15, head + 0.15)
@@ -432,7 +432,7 @@ def unit_row(cell, x, base, direction, drains, tracks, via=True):
             cuts(cell, CONT, gate + 0.07, level(-0.45), gate + UNIT_L - 0.07, level(-0.29))
             gates.append(gate)
 
-    # gate bars, split where a dummy's gate goes to VSS
+    # split the gate bar where a dummy's gate goes to VSS
     nets = ["VSS" if drain == "VSS" else "NBIAS" for drain in drains]
     first = 0
     bars = []
@@ -449,7 +449,7 @@ def unit_row(cell, x, base, direction, drains, tracks, via=True):
         bars.append((left, right, nets[first]))
         first = unit
 
-    # strips down into their own bar, up to their track
+    # take each strip down into its own bar and up to its track
     spans = {}
     for centre, net in strips:
         if any(left <= centre <= right and net == bar for left, right, bar in bars):
@@ -468,19 +468,19 @@ def trim_dac():
     """Unit array with the bias diodes, switch column on the comparator's side, bias resistor on the other."""
     cell = gdstk.Cell("trim_dac")
 
-    # rows from the middle out, upper half then lower half, every bit about the array's centre
+    # place every bit about the array's centre, upper middle row then lower
     upper = ["G4", "G3", "G4", "G2", "G4", "G3", "G4", "G1", "G0", "G4", "G3", "G4", "G2", "G4", "G3", "G4"]
     lower = ["G4", "G3", "G4", "G2", "G4", "G3", "G4", "GH", "G1", "G4", "G3", "G4", "G2", "G4", "G3", "G4"]
     halves = {1: upper, -1: lower}
 
-    # switch bands from the top: bit net, input, switch width
+    # stack the switch bands from the top: bit net, input, switch width
     bands = [("G5", "T5", 2.4), ("G4", "T4", 1.2), ("G3", "T3", 0.6), ("G2", "T2", 0.3),
              ("G1", "T1", 0.15), ("G0", "T0", 0.15), ("GH", "HALF", 0.15)]
     heights = [1.18 + max(width, 0.3) + 1.85 + (0.6 if net == "GH" else 0) for net, _, width in bands]
     column_top = (sum(heights) + 0.3 * (len(bands) - 1)) / 2
     edge = column_top + 1.0
 
-    # unit rows, the lower half mirrored about the substrate tie
+    # draw the unit rows from the middle out, the lower half mirrored about the substrate tie
     tracks = []
     nbias_taps = []
     for direction, middle in halves.items():
@@ -496,7 +496,7 @@ def trim_dac():
             base += 2.22 + TRACK_PITCH * (len(names) - 1)
         unit_row(cell, 0, direction * base, direction, ["VSS"] * 18, {"VSS": edge + 0.25 - base}, via=False)
 
-    # substrate tie along the middle of the array
+    # tie the substrate along the array's middle
     right = 8 * PAIR_PITCH + PAIR
     ground = -1.0
     box(cell, ACTIV, -0.5, -0.15, right, 0.15)
@@ -505,7 +505,7 @@ def trim_dac():
     cuts(cell, CONT, -0.43, -0.08, right - 0.07, 0.08, space=0.2)
     stack(cell, ground, 0)
 
-    # bias resistor, VDD end at the far left, NBIAS end beside the array
+    # fold the bias resistor, VDD end at the far left, NBIAS end beside the array
     segments = [-2.7 - 1.5 * (7 - n) for n in range(8)]
     heads = [rppd(cell, x, -12.0, 0.5, 24.0) for x in segments]
     for n in range(7):
@@ -515,16 +515,18 @@ def trim_dac():
     bias_end = ((heads[7][0][0] + heads[7][0][2]) / 2, (heads[7][0][1] + heads[7][0][3]) / 2)
     supply_end = ((heads[0][0][0] + heads[0][0][2]) / 2, (heads[0][0][1] + heads[0][0][3]) / 2)
 
-    # riser columns between the array and the switches
+    # set the risers between the array and the switches
+    # Keep this order. A bit track runs right to its own riser and a band's stub runs right from its riser,
+    # so a track level with another net's stub (G2's upper track beside G4's stub) must end further left.
     spine = right + 0.8
     order = ["G0", "G5", "G2", "G4", "G3", "G1", "GH"]
     risers = {net: spine + 0.7 * (n + 1) for n, net in enumerate(order)}
-    reach = {net: [] for net in order + ["NBIAS"]}
+    reach = {net: [] for net in order}
     switch_x = risers["GH"] + 0.8
     inverter_n, inverter_p = switch_x + 3.1, switch_x + 6.6
     tap_x = inverter_p + 2.4
 
-    # switch bands: switch pair, NMOS pair, PMOS pair in the well
+    # draw each band: switch pair, NMOS pair, PMOS pair in the well
     top = column_top
     first_s1, last_bit_s1 = None, None
     for (net, name, width), height in zip(bands, heights):
@@ -540,7 +542,7 @@ def trim_dac():
         nmos = split_pair(cell, inverter_n, device_top, 0.3, (head1, head2))
         pmos = split_pair(cell, inverter_p, device_top, 0.3, (head1, head2), pmos=True)
 
-        # switch strips: TRIMP (VDD for the half-step unit), the bit net, TRIMN
+        # connect the switch strips: TRIMP (VDD for the half-step unit), the bit net, TRIMN
         if half:
             drop(cell, switch[0], low, s4)
             box(cell, METAL2, switch[0] - 0.15, -edge - RING - RING_GAP - RING / 2, switch[0] + 0.15, s4)
@@ -556,14 +558,14 @@ def trim_dac():
         stack(cell, switch[2], s1)
         first_s1 = first_s1 or s1
 
-        # inverter strips: first output, supply, second output
+        # connect the inverter strips: first output, supply, second output
         for device in (nmos, pmos):
             drop(cell, device[0], device_top - 0.3, s3)
             drop(cell, device[1], device_top - 0.3, s1, via=False)
             stack(cell, device[1], s1)
             drop(cell, device[2], device_top - 0.3, s2)
 
-        # second output to the switch gate that follows the input
+        # route the second output to the switch gate that follows the input
         jog = switch_x + 2.5
         gate = switch[1] + 0.4 if half else switch[0] + 0.4
         track(cell, gate - 0.145, jog + 0.145, head1)
@@ -571,7 +573,7 @@ def trim_dac():
         drop(cell, jog, head1, s2)
         track(cell, jog - 0.145, pmos[2] + 0.145, s2)
 
-        # first output to the second inverter and the other switch gate
+        # route the first output to the second inverter and the other switch gate
         jog = inverter_n + 2.7
         gate = switch[0] + 0.4 if half else switch[1] + 0.4
         track(cell, gate - 0.145, pmos[1] + 0.545, head2)
@@ -579,34 +581,35 @@ def trim_dac():
         drop(cell, jog, head2, s3)
         track(cell, nmos[0] - 0.145, pmos[0] + 0.145, s3)
 
-        # input
+        # join the input gates
         track(cell, nmos[0] + 0.255, pmos[0] + 0.545, head1)
         label(cell, name, METAL2, inverter_n + 2.0, head1)
         top -= height + 0.3
     column_bottom = top + 0.3
+    bottom_s1 = s1
 
-    # switch column lines
+    # run TRIMP, TRIMN, VSS and VCAS along the column
     outer = edge + RING + RING_GAP + RING / 2
     inner = edge + RING / 2
     box(cell, METAL3, switch_x, last_bit_s1 - 0.15, switch_x + 0.3, first_s1 + 0.15)
-    box(cell, METAL3, switch_x + 1.6, s1 - 0.15, switch_x + 1.9, first_s1 + 0.15)
+    box(cell, METAL3, switch_x + 1.6, bottom_s1 - 0.15, switch_x + 1.9, first_s1 + 0.15)
     label(cell, "TRIMP", METAL3, switch_x + 0.15, 0)
     label(cell, "TRIMN", METAL3, switch_x + 1.75, 0)
     box(cell, METAL3, inverter_n + 0.8, -inner - 0.15, inverter_n + 1.1, inner + 0.15)
     stack(cell, inverter_n + 0.95, inner)
     stack(cell, inverter_n + 0.95, -inner)
     cascode_y = column_top + 0.45
-    box(cell, METAL3, inverter_p + 0.8, s1 - 0.15, inverter_p + 1.1, cascode_y + 0.15)
+    box(cell, METAL3, inverter_p + 0.8, bottom_s1 - 0.15, inverter_p + 1.1, cascode_y + 0.15)
     via2(cell, inverter_p + 0.95, cascode_y)
 
-    # PMOS well with its tap, tied to the N+ ring over the P+ ring
+    # tie the PMOS well to the N+ ring over the P+ ring
     box(cell, NWELL, inverter_p - 1.1, column_bottom - 0.4, tap_x + 0.61, column_top + 0.4)
     well_tap(cell, tap_x, column_bottom - 0.1, column_top - column_bottom + 0.2)
     via1(cell, tap_x + 0.15, column_top)
     box(cell, METAL2, tap_x, column_top, tap_x + 0.3, outer)
     via1(cell, tap_x + 0.15, outer)
 
-    # bit tracks into their risers, VSS tracks into the ground spine
+    # run the bit tracks into their risers and the VSS tracks into the ground spine
     for net, (low, high), y in tracks:
         if net == "VSS":
             track(cell, ground - 0.145, high + 0.145, y, TRACK_WIDTH)
@@ -615,7 +618,7 @@ def trim_dac():
             track(cell, low - 0.145, risers[net] + 0.145, y, TRACK_WIDTH)
             reach[net].append(y)
 
-    # risers, with one Via2 where a stub lands next to its own track
+    # drop each riser, with one Via2 where a stub lands next to its own track
     for net, x in risers.items():
         points = sorted(reach[net])
         box(cell, METAL3, x - 0.15, points[0] - 0.15, x + 0.15, points[-1] + 0.15)
@@ -628,7 +631,7 @@ def trim_dac():
     stack(cell, ground, inner)
     stack(cell, ground, -inner)
 
-    # NBIAS: bars into the spine, spine to the resistor's low end
+    # join the NBIAS bars in the spine, and the spine to the resistor's low end
     bias_y = -cascode_y
     for x, y in nbias_taps:
         via1(cell, x, y)
@@ -641,17 +644,17 @@ def trim_dac():
     box(cell, METAL3, spine - 0.15, bias_y - 0.15, spine + 0.15, max(y for _, y in nbias_taps) + 0.15)
     label(cell, "NBIAS", METAL3, spine, 0)
 
-    # VCAS from the tap between the third and fourth segment to the PMOS sources
+    # take VCAS from between the third and fourth segment to the PMOS sources
     via1(cell, *cascode)
     box(cell, METAL2, cascode[0] - 0.15, cascode[1], cascode[0] + 0.15, cascode_y)
     track(cell, cascode[0] - 0.15, inverter_p + 0.95 + 0.145, cascode_y)
 
-    # VDD end of the resistor down to the N+ ring
+    # tie the resistor's VDD end to the N+ ring
     via1(cell, *supply_end)
     box(cell, METAL2, supply_end[0] - 0.15, -outer, supply_end[0] + 0.15, supply_end[1])
     via1(cell, supply_end[0], -outer)
 
-    # cell double ring
+    # ring the cell
     ring_inner, ring_outer, _ = double_ring(cell, segments[0] - 0.78, -edge, tap_x + 0.91, edge)
     label(cell, "VDD", METAL1, ring_outer[0], 0)
     label(cell, "VSS", METAL1, ring_inner[0], 0)
