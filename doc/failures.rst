@@ -92,3 +92,40 @@ Trim step fell below 1.2 mV with the larger tail
    (``benches/blocks/core_transfer.sp``). The tail is now 80 fingers, and the cascode tap moved one
    segment up, which raised the least unit margin Vds - Vdsat from 0.04 to 0.12 V at slow_cold. The
    step is 1.23 to 1.58 mV over the three corners.
+
+Layout
+------
+
+Outer source columns of MN2 were open in LVS
+   The gate bar's Metal1 covered only the gate contacts, so the outermost VSS columns of MN2 in
+   esd_secondary touched nothing and LVS reported an extra net. The gate bar's Metal1 now spans the
+   whole Activ width.
+
+The mux's well junctions could not stay in its cell
+   Magic's extraction gives no n-well junction, and an ideal capacitor in a drawn cell's schematic
+   fails LVS. The junctions are loaded in ``cells/cotter_guard.spice`` instead, sized from the drawn
+   wells with the kit's ddnwpsub at 0 V (REF and PADP 15 fF, INP 20 fF).
+
+A mux bench measure found no vector
+   ``meas`` of ``v(INP,REF)`` failed because only v(INP) and v(REF) were saved, and the failed
+   measure voided the run. The bench measures a difference vector made with ``let`` instead.
+
+Two bit nets of the trim DAC were shorted
+   G2's upper Metal2 track ran level with G4's switch stub and past G4's riser, so the two nets
+   merged, which DRC cannot see and LVS reported. The risers are now ordered G0, G5, G2, G4, G3,
+   G1, GH, so every track ends left of any stub at its height.
+
+Via2 spacing and a Metal2 notch at G1's riser
+   G1's stub landed 0.36 um from its own lower track at the riser and put two Via2 too close (V2.b,
+   M2.b). The two are joined in Metal2 under a single Via2.
+
+The DAC's switch-column well was short of its tap (NW.e)
+   The well tap column ran 0.1 um past the PMOS column with only 0.3 um of well around it. The well
+   now extends 0.4 um.
+
+The DAC's bit nets came out at 2 to 4 times their estimate
+   With 0.3 um Metal2 tracks at 0.6 um pitch, extraction gave 37 fF on G4 and 170 fF on the bit
+   nets in all, against 49 fF estimated, mostly coupling between neighbouring tracks. Tracks of
+   0.2 um at 1.0 um pitch, at no cost in area since the switch column sets the cell's height, bring
+   them to 102 fF. The switches' cascode keeps that off TRIMN, and ``core_delay`` at slow_cold and
+   REF 0.65 V moved from 3.39 ns (schematic without wire loads) to 3.69 ns with the DAC extracted.
