@@ -74,6 +74,13 @@ def via2(cell, x, y):
     box(cell, METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
+def stack(cell, x, y):
+    """Via1 under Via2, with a Metal2 pad long enough for its minimum area."""
+    via1(cell, x, y)
+    via2(cell, x, y)
+    box(cell, METAL2, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+
+
 @dataclass
 class Mos:
     """Where a drawn transistor's terminals are."""
@@ -122,6 +129,56 @@ def mos(cell, x, y, finger, fingers, length=0.13, pmos=False, flip=False):
     if pmos:
         box(cell, PSD, x - 0.18, y - 0.30, x + width + 0.18, top + 0.30)
     return Mos(x, y, width, finger, pitch, gate)
+
+
+def fingers(cell, x, y, finger, names, length=0.13, pmos=False, below=(), heads=()):
+    """Transistor row whose gates each carry a net; every run of one net gets its own bar, above the Activ
+    or, for nets in below, under it, and each gate of a net in heads its own contact. Returns the row and
+    the Metal1 of each bar by net."""
+    pitch = length + 0.38
+    width = len(names) * pitch + 0.30
+    top = y + finger
+    box(cell, ACTIV, x, y, x + width, top)
+
+    # source and drain columns
+    for column in range(len(names) + 1):
+        left = x + 0.07 + column * pitch
+        box(cell, METAL1, left, y, left + CUT, top)
+        cuts(cell, CONT, left, y + 0.07, left + CUT, top - 0.07)
+
+    # runs of one net on each side
+    centres = [x + 0.34 + n * pitch + length / 2 for n in range(len(names))]
+    runs = []
+    for side in (False, True):
+        positions = [n for n, name in enumerate(names) if (name in below) == side]
+        for n in positions:
+            if runs and runs[-1][0] == side and names[runs[-1][1][-1]] == names[n] and names[n] not in heads:
+                runs[-1][1].append(n)
+            else:
+                runs.append((side, [n]))
+
+    # gates and bars
+    # A bar that passes under another net's gates sits 0.14 um further out, so that it keeps 0.18 um from
+    # their end caps.
+    half = max(0.15, length / 2)
+    bars = {}
+    for side, members in runs:
+        crossed = any(names[n] != names[members[0]] for n in range(members[0], members[-1] + 1))
+        offset = 0.36 if crossed else 0.22
+        bar = y - offset - 0.30 if side else top + offset
+        for n in members:
+            box(cell, GATPOLY, centres[n] - length / 2, min(y - 0.18, bar), centres[n] + length / 2,
+                max(top + 0.18, bar + 0.30))
+            box(cell, CONT, centres[n] - 0.08, bar + 0.07, centres[n] + 0.08, bar + 0.23)
+        box(cell, GATPOLY, centres[members[0]] - half, bar, centres[members[-1]] + half, bar + 0.30)
+        metal = (centres[members[0]] - 0.13, bar + 0.02, centres[members[-1]] + 0.13, bar + 0.28)
+        box(cell, METAL1, *metal)
+        bars.setdefault(names[members[0]], []).append(metal)
+
+    # implant for the PMOS
+    if pmos:
+        box(cell, PSD, x - 0.18, y - 0.30, x + width + 0.18, top + 0.30)
+    return Mos(x, y, width, finger, pitch, None), bars
 
 
 def ring(cell, x0, y0, x1, y1, kind):
@@ -361,7 +418,154 @@ def input_mux():
     return cell
 
 
-CELLS = {"esd_secondary": esd_secondary, "input_mux": input_mux}
+def comparator():
+    """Tail rows at the bottom, then the pair, then the mirror in its n-well, with the inverters on the right.
+    TRIMP, TRIMN and NBIAS leave on the left edge, where the trim DAC abuts, and INP, INM and OUT on the right."""
+    cell = gdstk.Cell("comparator")
+    pair_y, mirror_y = 13.8, 18.8
+    stage_y, out_y = 17.6, 18.2
+    spine_x = 11.6
+
+    # cell double ring
+    inner, outer, well = double_ring(cell, -1.3, -0.7, 15.8, mirror_y + 4.0)
+
+    # tail: eight rows of ten 1 um fingers, each two rows sharing one gate bar
+    rows, bars = [], []
+    for level in range(4):
+        lower = mos(cell, 0, level * 3.28, 1.0, 10, length=0.7)
+        upper = mos(cell, 0, level * 3.28 + 1.74, 1.0, 10, length=0.7, flip=True)
+        rows += [lower, upper]
+        bars.append(lower.gate)
+
+    # tail sources and drains on their own tracks
+    for row in rows:
+        for column in range(11):
+            via1(cell, row.strip(column), row.y + (0.2 if column % 2 == 0 else 0.8))
+        track(cell, row.strip(1) - 0.145, spine_x + 0.15, row.y + 0.8)
+
+    # NBIAS spine joining the tail bars
+    for bar in bars:
+        box(cell, METAL1, -0.68, bar[1], bar[0] + 0.1, bar[3])
+    box(cell, METAL1, -0.68, bars[0][1], -0.52, bars[-1][3])
+
+    # input pair, common centroid, with a dummy at each end
+    # The pair has its sources at the ends, so each drain sits between two fingers and TRIMP and TRIMN
+    # carry no dummy. The dummies are off devices from TAIL to VSS, not shorted ones, because Magic gives a
+    # dummy with source and drain on one net the whole net's diffusion area once more.
+    order = ["VSS", "INP", "INP", "INM", "INM", "INM", "INM", "INP", "INP", "VSS"]
+    pair, pair_bars = fingers(cell, 1.0, pair_y, 3.0, order, length=0.5, below=("INP",), heads=("VSS",))
+    pair_nets = ["VSS", "TAIL", "TRIMP", "TAIL", "TRIMN", "TAIL", "TRIMN", "TAIL", "TRIMP", "TAIL", "VSS"]
+    heights = {"TAIL": 0.3, "TRIMP": 1.5, "TRIMN": 2.6}
+    for column, net in enumerate(pair_nets):
+        if column not in (0, 10):
+            via1(cell, pair.strip(column), pair_y + heights[net])
+
+    # pair dummies to VSS, the left one at the ring, the right one at the last tail column
+    left_head, right_head = pair_bars["VSS"]
+    box(cell, METAL1, pair.strip(0) - 0.08, pair.top, pair.strip(0) + 0.08, left_head[3])
+    box(cell, METAL1, inner[0], left_head[1], left_head[2], left_head[3])
+    box(cell, METAL1, right_head[0], right_head[1], pair.strip(10) + 0.08, right_head[3])
+    jog = rows[-1].top + 0.22
+    box(cell, METAL1, pair.strip(10) - 0.08, jog, pair.strip(10) + 0.08, right_head[3])
+    box(cell, METAL1, pair.strip(10) - 0.08, jog, rows[-1].strip(10) + 0.08, jog + 0.16)
+    box(cell, METAL1, rows[-1].strip(10) - 0.08, rows[-1].top, rows[-1].strip(10) + 0.08, jog + 0.16)
+
+    # mirror, same order, with shorted dummies on VDD, where the doubled area loads no node
+    order = ["VDD"] + ["TRIMP"] * 8 + ["VDD"]
+    mirror, mirror_bars = fingers(cell, 2.25, mirror_y, 3.0, order, length=0.25, pmos=True, below=("TRIMP",),
+                                  heads=("VDD",))
+    mirror_nets = ["VDD", "VDD", "TRIMP", "VDD", "TRIMN", "VDD", "TRIMN", "VDD", "TRIMP", "VDD", "VDD"]
+    for column, net in enumerate(mirror_nets):
+        if net == "VDD":
+            box(cell, METAL1, mirror.strip(column) - 0.08, mirror.top, mirror.strip(column) + 0.08, mirror.top + 0.4)
+        else:
+            via1(cell, mirror.strip(column), mirror_y + (0.4 if net == "TRIMN" else 1.5))
+
+    # inverters, NMOS under their PMOS, gates joined by a Metal1 strip on the left
+    inverters = []
+    for x, nmos_width, pmos_width, strip_x in [(12.6, 1.0, 1.5, 12.3), (14.2, 0.6, 1.2, 13.9)]:
+        nmos = mos(cell, x, pair_y + 0.5, nmos_width, 1)
+        pmos = mos(cell, x, mirror.top - pmos_width, pmos_width, 1, pmos=True, flip=True)
+        box(cell, METAL1, strip_x - 0.08, nmos.gate[1], nmos.gate[0] + 0.1, nmos.gate[3])
+        box(cell, METAL1, strip_x - 0.08, pmos.gate[1], pmos.gate[0] + 0.1, pmos.gate[3])
+        box(cell, METAL1, strip_x - 0.08, nmos.gate[1], strip_x + 0.08, pmos.gate[3])
+        drop(cell, nmos.strip(0), nmos.y, inner[1], via=False)
+        box(cell, METAL1, pmos.strip(0) - 0.08, pmos.top, pmos.strip(0) + 0.08, mirror.top + 0.4)
+        via1(cell, nmos.strip(1), nmos.y + nmos_width / 2)
+        via1(cell, pmos.strip(1), pmos.y + pmos_width / 2)
+        box(cell, METAL2, nmos.strip(1) - 0.15, nmos.y + nmos_width / 2, nmos.strip(1) + 0.15,
+            pmos.y + pmos_width / 2)
+        inverters.append((nmos, strip_x))
+    well_right = pmos.x + pmos.width + 0.31
+
+    # n-well with its tap, and the VDD strip over the PMOS
+    box(cell, NWELL, 0.94, mirror_y - 0.31, well_right, mirror.top + 0.31)
+    tap = well_tap(cell, 1.25, mirror_y, 3.0)
+    box(cell, METAL1, tap - 0.08, mirror.top, tap + 0.08, mirror.top + 0.4)
+    box(cell, METAL1, tap - 0.08, mirror.top + 0.24, pmos.strip(0) + 0.15, mirror.top + 0.54)
+    strip_y = mirror.top + 0.39
+
+    # pair and mirror tracks
+    track(cell, pair.strip(1) - 0.145, spine_x + 0.15, pair_y + heights["TAIL"])
+    track(cell, well[0], pair.strip(8) + 0.145, pair_y + heights["TRIMP"])
+    track(cell, well[0], inverters[0][1] + 0.145, pair_y + heights["TRIMN"])
+    track(cell, mirror.strip(4) - 0.145, mirror.strip(6) + 0.145, mirror_y + 0.4)
+    track(cell, mirror.strip(2) - 0.145, mirror.strip(8) + 0.145, mirror_y + 1.5)
+    via1(cell, inverters[0][1], pair_y + heights["TRIMN"])
+
+    # TRIMN from the pair up to the mirror
+    box(cell, METAL2, mirror.strip(4) - 0.15, pair_y + heights["TRIMN"], mirror.strip(4) + 0.15, mirror_y + 0.4)
+
+    # TRIMP on Metal3, over TRIMN, to the mirror drains and gates
+    riser(cell, mirror.strip(2), pair_y + heights["TRIMP"], mirror_y + 1.5)
+    gate_y = (mirror_bars["TRIMP"][0][1] + mirror_bars["TRIMP"][0][3]) / 2
+    stack(cell, mirror.strip(2), gate_y)
+
+    # TAIL spine from the tail tracks to the pair
+    box(cell, METAL2, spine_x - 0.15, rows[0].y + 0.65, spine_x + 0.15, pair_y + heights["TAIL"] + 0.15)
+
+    # STAGE into the second inverter, OUT to the right edge
+    stage_x, out_x = inverters[0][0].strip(1), inverters[1][0].strip(1)
+    track(cell, stage_x - 0.15, inverters[1][1] + 0.145, stage_y)
+    via1(cell, inverters[1][1], stage_y)
+    track(cell, out_x - 0.15, well[2], out_y)
+
+    # inputs on Metal3 to the right edge
+    inputs = {}
+    for net, x in [("INP", 8.6), ("INM", 6.8)]:
+        metal = pair_bars[net][0]
+        y = (metal[1] + metal[3]) / 2
+        stack(cell, x, y)
+        box(cell, METAL3, x - 0.145, y - 0.15, well[2], y + 0.15)
+        inputs[net] = y
+
+    # VSS from the tail tracks, VDD from the strip
+    for row in rows:
+        track(cell, inner[0], row.strip(10) + 0.145, row.y + 0.2)
+        via1(cell, inner[0], row.y + 0.2)
+    for x in (3.0, 10.0):
+        box(cell, METAL2, x - 0.15, strip_y, x + 0.15, outer[3])
+        via1(cell, x, strip_y)
+        via1(cell, x, outer[3])
+
+    # NBIAS to the left edge
+    nbias_y = (bars[1][1] + bars[1][3]) / 2
+    via1(cell, -0.6, nbias_y)
+    track(cell, well[0], -0.6, nbias_y)
+
+    # ports
+    label(cell, "TRIMP", METAL2, well[0] + 0.2, pair_y + heights["TRIMP"])
+    label(cell, "TRIMN", METAL2, well[0] + 0.2, pair_y + heights["TRIMN"])
+    label(cell, "NBIAS", METAL2, well[0] + 0.2, nbias_y)
+    label(cell, "INP", METAL3, well[2] - 0.2, inputs["INP"])
+    label(cell, "INM", METAL3, well[2] - 0.2, inputs["INM"])
+    label(cell, "OUT", METAL2, well[2] - 0.2, out_y)
+    label(cell, "VDD", METAL1, outer[2], 10.0)
+    label(cell, "VSS", METAL1, inner[2], 10.0)
+    return cell
+
+
+CELLS = {"esd_secondary": esd_secondary, "input_mux": input_mux, "comparator": comparator}
 
 
 def main(folder):
