@@ -19,10 +19,5 @@ XM6 STAGE TRIMN VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ wide enough to turn within
 XM7 STAGE TRIMN VSS VSS sg13_lv_nmos w=1u l=0.13u $ sets the threshold near the middle of TRIMN's swing
 XM8 OUT STAGE VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives one kit buffer and the wire
 XM9 OUT STAGE VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half the PMOS width for a mid-rail threshold
-* wire loads
-XW1 TAIL VSS cparasitic c=3f
-XW2 STAGE VSS cparasitic c=2f
-XW3 TRIMP VSS cparasitic c=2f
-XW4 TRIMN VSS cparasitic c=2f
-XW5 NBIAS VSS cparasitic c=3f
+
 .ends comparator
