@@ -129,3 +129,14 @@ The DAC's bit nets came out at 2 to 4 times their estimate
    0.2 um at 1.0 um pitch, at no cost in area since the switch column sets the cell's height, bring
    them to 102 fF. The switches' cascode keeps that off TRIMN, and ``core_delay`` at slow_cold and
    REF 0.65 V moved from 3.39 ns (schematic without wire loads) to 3.69 ns with the DAC extracted.
+
+Metal2 pads under the comparator's via stacks were below minimum area (M2.d)
+   A Via1 under a Via2 left only the two 0.29 um square landing pads in Metal2, 0.084 um2 against
+   the kit's 0.144 um2. Every stack now carries a 0.5 um by 0.3 um Metal2 pad.
+
+Shorted pair dummies put false area on TAIL
+   The first dummies at the input pair's ends had source and drain both on TAIL. Magic gives such a
+   device the whole net's diffusion area once more, so the extracted TAIL carried a junction load
+   that is not drawn. The dummies are now off devices from TAIL to VSS (gate, source and bulk on
+   VSS), XM10 and XM11 in ``cells/comparator.spice``. The mirror's dummies stay shorted on VDD,
+   where the doubled area loads no signal node.

@@ -35,10 +35,11 @@ else
 fi
 
 # check that the testbench catches planted bugs
-# Each patch in tests/faults carries one deliberate bug; it is applied to a copy of the logic,
-# and the run on that copy must fail.
+# Each logic patch in tests/faults carries one deliberate bug; it is applied to a copy of the
+# logic, and the run on that copy must fail. The circuit and layout patches are signoff's faults.
 for patch in "$root"/tests/faults/*.patch; do
     name=$(basename "$patch" .patch)
+    grep -q '^+++ b/rtl/cotter_cal.sv' "$patch" || continue
     mkdir -p "$work/$name/rtl"
     cp "$root/rtl/cotter_cal.sv" "$work/$name/rtl/"
     if ! patch -s -d "$work/$name" -p1 < "$patch"; then
