@@ -39,6 +39,7 @@ gds:
 
 # picture of the drawn core for the README
 plots: gds
+	mkdir -p doc/plots
 	klayout -zz -r tools/plot_core.py -rd folder=build/gds -rd out=doc/plots/core.png
 
 test: $(COSIM)
