@@ -30,7 +30,7 @@ xlogic CLK RST_N OUT SEL_REF T0 T1 T2 T3 T4 T5 DONE VDD 0 harness
 set num_threads=1
 save v(VDD) v(ref_src) v(PAD) v(OUT) v(DONE) v(xlogic.CMP_A)
 stop when time=2.85u
-tran 0.1n 3.2u 0 0.1n
+tran 0.1n 3.6u 0 0.1n
 
 * find the calibrated trip point
 meas tran vdd_level find v(VDD) at=10n
@@ -44,33 +44,61 @@ if t_trip < 0
 end
 meas tran trip find v(PAD) at=t_trip
 
-* step 20 mV past the trip point each way
+* step 20 mV past the trip point each way, then come from each rail to 20 mV past it
 let low = trip - 0.020
 let high = trip + 0.020
 let start = vref_level - 0.010
 let stop = vref_level + 0.010
-alter @vpad[pwl] = [ 0 $&start 1.8e-6 $&start 2.8e-6 $&stop 2.85e-6 $&stop 2.851e-6 $&low 3.0e-6 $&low 3.001e-6 $&high 3.1e-6 $&high 3.101e-6 $&low 3.2e-6 $&low ]
+alter @vpad[pwl] = [ 0 $&start 1.8e-6 $&start 2.8e-6 $&stop 2.85e-6 $&stop 2.851e-6 $&low 3.0e-6 $&low 3.001e-6 $&high 3.1e-6 $&high 3.101e-6 $&low 3.2e-6 $&low 3.201e-6 $&vdd_level 3.3e-6 $&vdd_level 3.301e-6 $&low 3.4e-6 $&low 3.401e-6 0 3.5e-6 0 3.501e-6 $&high 3.6e-6 $&high ]
 resume
 
-* delay from the pad crossing to the buffered output, both edges
+* delay from the pad crossing to the buffered output, each edge
 let t_pad_rise = -1
 let t_out_rise = -1
 let t_pad_fall = -1
 let t_out_fall = -1
+let t_pad_rail_fall = -1
+let t_out_rail_fall = -1
+let t_pad_rail_rise = -1
+let t_out_rail_rise = -1
 meas tran t_pad_rise when v(PAD)=$&trip rise=1 from=2.99u
 meas tran t_out_rise when v(xlogic.CMP_A)=$&half rise=1 from=2.99u
 meas tran t_pad_fall when v(PAD)=$&trip fall=1 from=3.09u
 meas tran t_out_fall when v(xlogic.CMP_A)=$&half fall=1 from=3.09u
+meas tran t_pad_rail_fall when v(PAD)=$&trip fall=1 from=3.29u
+meas tran t_out_rail_fall when v(xlogic.CMP_A)=$&half fall=1 from=3.29u
+meas tran t_pad_rail_rise when v(PAD)=$&trip rise=1 from=3.49u
+meas tran t_out_rail_rise when v(xlogic.CMP_A)=$&half rise=1 from=3.49u
 if t_pad_rise < 0 or t_out_rise < 0 or t_pad_fall < 0 or t_out_fall < 0
   echo "ERROR: an edge of the delay steps was not found"
   quit 1
 end
-let rise_ns = (t_out_rise - t_pad_rise)*1e9
-let fall_ns = (t_out_fall - t_pad_fall)*1e9
+if t_pad_rail_fall < 0 or t_out_rail_fall < 0 or t_pad_rail_rise < 0 or t_out_rail_rise < 0
+  echo "ERROR: an edge from a rail was not found"
+  quit 1
+end
+let step_rise_ns = (t_out_rise - t_pad_rise)*1e9
+let step_fall_ns = (t_out_fall - t_pad_fall)*1e9
+let rail_fall_ns = (t_out_rail_fall - t_pad_rail_fall)*1e9
+let rail_rise_ns = (t_out_rail_rise - t_pad_rail_rise)*1e9
+
+* report the worse start for each edge, then the worse edge
+let rise_ns = step_rise_ns
+if rail_rise_ns > rise_ns
+  let rise_ns = rail_rise_ns
+end
+let fall_ns = step_fall_ns
+if rail_fall_ns > fall_ns
+  let fall_ns = rail_fall_ns
+end
 let worst = rise_ns
 if fall_ns > rise_ns
   let worst = fall_ns
 end
+echo "step_rise_ns = $&step_rise_ns"
+echo "step_fall_ns = $&step_fall_ns"
+echo "rail_rise_ns = $&rail_rise_ns"
+echo "rail_fall_ns = $&rail_fall_ns"
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 echo "delay_ns = $&worst"

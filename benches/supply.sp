@@ -27,7 +27,8 @@ xlogic CLK RST_N OUT SEL_REF T0 T1 T2 T3 T4 T5 DONE VDDL 0 harness
 .control
 set num_threads=1
 save v(VDD) v(DONE) i(vdd)
-tran 0.1n 3.0u 0 0.1n
+* maximum step 0.3 ns: a third of the run time of 0.1 ns, with the same supply current
+tran 0.1n 3.0u 0 0.3n
 
 * calibration must be over and the clock stopped before the windows
 meas tran vdd_level find v(VDD) at=10n

@@ -109,6 +109,20 @@ def main():
     expect("delay picks fall", near(figures.get("delay_ns"), 2.1, 0.15)
            and figures.get("delay_ns") == figures.get("fall_ns"), figures.get("delay_ns"))
 
+    # delay: the slower start of each edge is reported, from a rail and from a step
+    print("delay, edges from the rails 1 ns slower, then the steps 1 ns slower")
+    code, figures = run("delay_rail_slow", "delay", rise="1n", fall="1n", rise_late="2n", fall_late="2n")
+    expect("delay rail slow runs", code == 0, f"exit {code}")
+    expect("delay rail rise measured", near(figures.get("rail_rise_ns"), 2.1, 0.15), figures.get("rail_rise_ns"))
+    expect("delay rail fall measured", near(figures.get("rail_fall_ns"), 2.1, 0.15), figures.get("rail_fall_ns"))
+    expect("delay picks rail edges", figures.get("rise_ns") == figures.get("rail_rise_ns")
+           and figures.get("fall_ns") == figures.get("rail_fall_ns"), (figures.get("rise_ns"), figures.get("fall_ns")))
+    code, figures = run("delay_step_slow", "delay", rise="2n", fall="2n", rise_late="1n", fall_late="1n")
+    expect("delay rail fast measured", near(figures.get("rail_rise_ns"), 1.1, 0.15), figures.get("rail_rise_ns"))
+    expect("delay picks step edges", near(figures.get("delay_ns"), 2.1, 0.15)
+           and figures.get("rise_ns") == figures.get("step_rise_ns")
+           and figures.get("fall_ns") == figures.get("step_fall_ns"), (figures.get("rise_ns"), figures.get("fall_ns")))
+
     # supply: 1.2 V across 20 kohm is 60 uA, with the pad at either rail
     print("supply, 20 kohm load with the pad high, then with the pad low")
     code, figures = run("supply_high", "supply", rload_high="20k", rload_low="1e12")

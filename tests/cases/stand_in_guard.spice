@@ -1,9 +1,11 @@
 * behavioural stand-in for testing the bench measurements
 
 * The trip point is REF + offset - step*(code - 31.5), plus half a step while
-* SEL_REF is high. OUT follows through a digital buffer with known delays.
+* SEL_REF is high. OUT follows through a digital buffer with known delays, which
+* change to rise_late and fall_late from the time late_from on.
 .subckt cotter_guard PAD REF OUT SEL_REF T0 T1 T2 T3 T4 T5 VDD VSS
 + offset=0.012 step=0.0015 rise=2n fall=1n rload_high=20k rload_low=1e12 stuck=0
++ rise_late=-1 fall_late=-1 late_from=3.25u
 
 * select the input
 binp INP 0 v = v(SEL_REF) > 0.6 ? v(REF) : v(PAD)
@@ -18,8 +20,11 @@ aread [DECIDE] [decide_d] read_decision
 .model read_decision adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 adelay decide_d out_d edge_delay
 .model edge_delay d_buffer rise_delay={rise} fall_delay={fall}
-adrive [out_d] [OUT] drive_out
+adelay_late decide_d out_late_d late_delay
+.model late_delay d_buffer rise_delay={rise_late > 0 ? rise_late : rise} fall_delay={fall_late > 0 ? fall_late : fall}
+adrive [out_d out_late_d] [OUT_EARLY OUT_LATE] drive_out
 .model drive_out dac_bridge out_low=0 out_high=1.2 t_rise=10p t_fall=10p
+bout OUT 0 v = time < late_from ? v(OUT_EARLY) : v(OUT_LATE)
 
 * supply load that depends on the pad level
 bhigh VDD VSS i = v(PAD) > 0.6 ? v(VDD)/rload_high : 0
