@@ -47,7 +47,7 @@ test: $(COSIM)
 	bash tests/test_cotter_cal.sh
 	python3 tests/test_benches.py
 
-demo: $(COSIM)
+demo: $(COSIM) gds
 	signoff sim $(CONFIG) calibrate --corner typical --samples 0 --at vref=0.70 > build/demo.log 2>&1 \
 		|| { cat build/demo.log; exit 1; }
 	@grep -E '^calibrate typical' build/demo.log | tr ',:' '\n\n' \
@@ -66,20 +66,20 @@ check: all test gds
 	test $$core_status = 0 && test $$guard_status = 0
 
 # one bench at one corner: make delay CORNER=slow_cold
-$(BENCHES): $(COSIM)
+$(BENCHES): $(COSIM) gds
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 		*) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # calibrate with the pad held 1 V above VDD through 50 ohm (outside CI)
-cal_pad_above_vdd: $(COSIM)
+cal_pad_above_vdd: $(COSIM) gds
 	mkdir -p build/crossings
 	signoff sim $(CONFIG) calibrate --corner typical,slow_cold,fast_hot --at pad_above=1 --samples 0 \
 		> build/crossings/pad_above.log 2>&1 || { cat build/crossings/pad_above.log; exit 1; }
 	grep -E '^(row|calibrate)' build/crossings/pad_above.log
 
 # block benches at the corners and crossings, then the whole circuit at the crossings (outside CI)
-crossings: $(COSIM)
+crossings: $(COSIM) gds
 	mkdir -p build/crossings
 	signoff sim $(CROSSCFG) core_transfer core_delay --corner typical,slow_cold,fast_hot,$(CROSSING) \
 		--at vref=0.65,0.75 > build/crossings/core.log 2>&1 || { cat build/crossings/core.log; exit 1; }

@@ -15,6 +15,16 @@ xcmp INP INM NBIAS TRIMP TRIMN OUT VDD 0 comparator
 xdac T0 T1 T2 T3 T4 T5 HALF NBIAS TRIMP TRIMN VDD 0 trim_dac
 xload LOADX OUT VDD 0 sg13g2_buf_1
 
+* replicas of a tail finger and a DAC unit for the margins
+* Extraction renames the core's devices, so each margin reads a replica biased from NBIAS with its
+* drain set to the node of the device that it copies.
+vrep_tail REP_TAIL 0 0
+xrep_tail REP_TAIL NBIAS 0 0 sg13_lv_nmos w=1u l=0.7u ng=1
+vrep_g5 REP_G5 0 0
+xrep_g5 REP_G5 NBIAS 0 0 sg13_lv_nmos w=0.6u l=2u ng=1
+vrep_g4 REP_G4 0 0
+xrep_g4 REP_G4 NBIAS 0 0 sg13_lv_nmos w=0.6u l=2u ng=1
+
 * code
 vt0 T0 0 {vdd*(code-2*floor(code/2))}
 vt1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -60,13 +70,27 @@ alterparam half=0
 reset
 op
 let tail_vds = v(xcmp.tail)
-let tail_vdsat = @n.xcmp.xm3.nsg13_lv_nmos[vdss]
+let g5_vds = v(xdac.g5)
+let g4_vds = v(xdac.g4)
+
+* copy the drains onto the replicas, keeping them past the next operating point
+alter vrep_tail dc = $&tail_vds
+alter vrep_g5 dc = $&g5_vds
+alter vrep_g4 dc = $&g4_vds
+set tail_vds_kept = "$&tail_vds"
+set g5_vds_kept = "$&g5_vds"
+set g4_vds_kept = "$&g4_vds"
+op
+let tail_vds = $tail_vds_kept
+let g5_vds = $g5_vds_kept
+let g4_vds = $g4_vds_kept
+let tail_vdsat = @n.xrep_tail.nsg13_lv_nmos[vdss]
 let tail_margin = tail_vds - tail_vdsat
 print tail_vds tail_vdsat tail_margin
 
 * unit margin on each side at code 32
-let unit_margin_trimp = v(xdac.g5) - @n.xdac.xu5_0.nsg13_lv_nmos[vdss]
-let unit_margin_trimn = v(xdac.g4) - @n.xdac.xu4_0.nsg13_lv_nmos[vdss]
+let unit_margin_trimp = g5_vds - @n.xrep_g5.nsg13_lv_nmos[vdss]
+let unit_margin_trimn = g4_vds - @n.xrep_g4.nsg13_lv_nmos[vdss]
 print unit_margin_trimp unit_margin_trimn
 .endc
 .end
