@@ -39,11 +39,12 @@ def bias():
     nodes = ["VDD"] + [f"RB{index}" for index in range(1, RESISTOR_SEGMENTS)] + ["NBIAS"]
     nodes[RESISTOR_SEGMENTS - CASCODE_TAP] = "VCAS"
     for index in range(RESISTOR_SEGMENTS):
-        note = (" $ rppd holds its value over temperature, so the current falls only by the diode's"
-                " Vgs at slow_cold; 8 segments make about 96 kohm, 8.7 uA typical") if index == 0 else ""
+        note = (" $ rppd holds its value over temperature; 8 segments make about 96 kohm, 9.3 uA typical"
+                " and 6.7 uA at slow_cold") if index == 0 else ""
         lines.append(f"XR{index} {nodes[index]} {nodes[index + 1]} VSS rppd w={RESISTOR_W} l={RESISTOR_L} b=0{note}")
     for index in range(DIODE_UNITS):
-        note = " $ the DAC's unit, so a unit sinks 1/32 of the bias current" if index == 0 else ""
+        note = (" $ the DAC's unit, so a unit mirrors a diode unit's current; the bit net's Vds sets it"
+                " at 0.89 to 1.14 of that over the corners") if index == 0 else ""
         lines.append(f"XB{index} NBIAS NBIAS VSS VSS sg13_lv_nmos w={UNIT_W} l={UNIT_L} ng=1{note}")
     return lines
 
@@ -64,7 +65,7 @@ def netlist():
         lines += inverter(f"T{bit}B", f"T{bit}C", "")
         width = switch_width(count)
         lines.append(f"XSP{bit} TRIMP T{bit}C {group} VSS sg13_lv_nmos w={width} l={SWITCH_L}"
-                     " $ width follows the unit count, so every group drops the same few mV")
+                     " $ width follows the unit count, the same current density in every switch but bit 0's at minimum width")
         lines.append(f"XSN{bit} TRIMN T{bit}B {group} VSS sg13_lv_nmos w={width} l={SWITCH_L}"
                      " $ same as XSP for equal steering")
         lines += [unit(f"{bit}_{index}", group) for index in range(count)]
