@@ -5,10 +5,11 @@ The locked corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
 fast_hot (ff, 1.32 V, 85 C, bcs passives). The specification's ranges also allow the crossings
 below, which ``make crossings`` runs outside CI with
 ``benches/crossings/cotter_guard_crossings.toml``. All figures on this page come from one run of
-``make crossings`` on the schematic (transistors with estimated wire loads, nominal devices, no
-mismatch), with the comparator mirror at 12 um x 0.25 um and the mux well junctions at 17 fF. The
-block benches run at the three corners as well, for comparison; the whole-circuit benches run at the
-six crossings only, since ``signoff run`` covers the corners.
+``make crossings`` (and a second run of its whole-circuit delay bench, below) with the four core
+cells (esd_secondary, input_mux, comparator and trim_dac) extracted from the layout of
+``layout/core.py`` and the primary devices, the rail clamp and the kit buffer on the schematic,
+nominal devices and no mismatch. The block benches run at the three corners as well, for comparison,
+and the whole-circuit benches at the six crossings only, since ``signoff run`` covers the corners.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -61,10 +62,10 @@ Each row was run at REF 0.65 V and 0.75 V where REF bears on it.
 Comparator and trim DAC
 -----------------------
 
-``benches/blocks/core_trip.sp``: the trip point against REF at codes 0, 31, 32 and 63, the step
-(mean over the range, and from code 31 to 32), and the tail's margin Vds - Vdsat. The offset is
-the mean of the trip points at codes 31 and 32, where the DAC is nearest balance. The least margin
-Vds - Vdsat of a DAC unit was 0.33 V (ss_cold_low_bcs).
+``benches/blocks/core_transfer.sp``: the trip point against REF at codes 0, 31, 32 and 63, the
+step (mean over the range, and from code 31 to 32), and the tail's margin Vds - Vdsat at balance.
+The offset is the mean of the trip points at codes 31 and 32, where the DAC is nearest balance.
+The margins are read on replicas of a tail finger and a DAC unit biased like the drawn devices.
 
 .. list-table::
    :header-rows: 1
@@ -79,83 +80,87 @@ Vds - Vdsat of a DAC unit was 0.33 V (ss_cold_low_bcs).
      - Tail margin (V)
    * - typical
      - 0.65 / 0.75
-     - -8.0 / -8.2
-     - 1.45 / 1.37
-     - 1.53 / 1.44
-     - 36.8 / 34.1
-     - -54.6 / -52.0
-     - 0.180 / 0.263
+     - -7.1 / -7.3
+     - 1.42 / 1.34
+     - 1.65 / 1.58
+     - 37.0 / 34.4
+     - -52.8 / -50.3
+     - 0.164 / 0.246
    * - slow_cold
      - 0.65 / 0.75
-     - -1.5 / -1.3
-     - 1.46 / 1.32
-     - 1.64 / 1.57
-     - 43.2 / 39.5
-     - -48.7 / -43.9
-     - 0.168 / 0.251
+     - -0.5 / -0.3
+     - 1.37 / 1.26
+     - 1.73 / 1.63
+     - 41.7 / 38.7
+     - -44.5 / -40.5
+     - 0.142 / 0.225
    * - fast_hot
      - 0.65 / 0.75
-     - -14.2 / -14.9
-     - 1.67 / 1.60
-     - 1.70 / 1.63
-     - 37.5 / 34.9
-     - -67.7 / -66.1
-     - 0.169 / 0.251
+     - -14.9 / -15.7
+     - 1.60 / 1.53
+     - 1.71 / 1.65
+     - 34.7 / 31.8
+     - -66.2 / -64.8
+     - 0.180 / 0.262
    * - ss_cold_high_bcs
      - 0.65 / 0.75
-     - -5.9 / -6.1
-     - 1.62 / 1.50
-     - 1.76 / 1.67
-     - 43.7 / 40.3
-     - -58.3 / -54.5
-     - 0.138 / 0.221
+     - -5.6 / -5.8
+     - 1.53 / 1.43
+     - 1.86 / 1.79
+     - 41.5 / 38.3
+     - -55.1 / -51.7
+     - 0.125 / 0.208
    * - ss_cold_low_bcs
      - 0.65 / 0.75
-     - 0.6 / 0.9
-     - 1.46 / 1.34
-     - 1.72 / 1.60
-     - 45.5 / 42.6
-     - -46.2 / -42.0
-     - 0.145 / 0.228
+     - 0.4 / 0.7
+     - 1.38 / 1.28
+     - 1.78 / 1.66
+     - 43.1 / 40.3
+     - -43.9 / -40.1
+     - 0.133 / 0.215
    * - ss_hot_low_wcs
      - 0.65 / 0.75
-     - -3.0 / -3.0
-     - 1.49 / 1.40
-     - 1.71 / 1.61
-     - 43.1 / 40.6
-     - -50.7 / -47.7
-     - 0.152 / 0.232
+     - -3.2 / -3.1
+     - 1.45 / 1.37
+     - 1.85 / 1.75
+     - 41.8 / 39.4
+     - -49.6 / -46.7
+     - 0.138 / 0.218
    * - ff_hot_low_wcs
      - 0.65 / 0.75
-     - -11.3 / -16.1
-     - 1.37 / 1.28
-     - 1.40 / 1.31
-     - 31.2 / 23.3
-     - -55.2 / -57.1
-     - 0.222 / 0.303
+     - -9.8 / -12.3
+     - 1.38 / 1.30
+     - 1.48 / 1.41
+     - 33.0 / 28.0
+     - -54.0 / -54.0
+     - 0.205 / 0.286
    * - ff_hot_low_bcs
      - 0.65 / 0.75
-     - -6.8 / -9.6
-     - 1.51 / 1.44
-     - 1.54 / 1.48
-     - 40.0 / 35.3
-     - -54.9 / -55.4
-     - 0.182 / 0.262
+     - -8.2 / -10.3
+     - 1.44 / 1.36
+     - 1.55 / 1.48
+     - 36.4 / 32.1
+     - -54.1 / -53.9
+     - 0.190 / 0.271
    * - ff_cold_high_bcs
      - 0.65 / 0.75
-     - -11.8 / -12.3
-     - 1.44 / 1.36
-     - 1.45 / 1.36
-     - 32.4 / 29.5
-     - -58.3 / -56.0
-     - 0.212 / 0.296
+     - -10.2 / -10.7
+     - 1.41 / 1.33
+     - 1.49 / 1.43
+     - 33.3 / 30.5
+     - -55.5 / -53.4
+     - 0.195 / 0.279
 
-Every range holds zero with at least 23 mV to spare (ff_hot_low_wcs, REF 0.75 V, code 0), the
-step stays within 1.28 to 1.76 mV, and the tail keeps at least 0.138 V of margin, at
-ss_cold_high_bcs and REF 0.65 V, the case the second review of the plan named.
+Every range holds zero with at least 28 mV to spare (ff_hot_low_wcs, REF 0.75 V, code 0). The mean
+step stays within 1.26 to 1.60 mV. The step from code 31 to 32 is larger, 1.41 to 1.86 mV, and
+passes 1.8 mV at ss_cold_high_bcs and ss_hot_low_wcs with REF 0.65 V. The half-step unit adds 0.36
+to 0.49 of that step, so the search leaves at most 1.15 mV there. The tail keeps at least 0.125 V
+of margin (ss_cold_high_bcs, REF 0.65 V), and the least margin of a DAC unit at code 32 is 0.101 V
+(ss_hot_low_wcs, REF 0.75 V).
 
 ``benches/blocks/core_delay.sp``: the comparator's OUT, loaded by one sg13g2_buf_1, after a step
-from 20 mV below to 20 mV above the trip point at code 32 and back, rising / falling, in ns.
+from 20 mV below to 20 mV above the trip point and back, at codes 0, 31, 32 and 63. The table gives
+the worst rising / falling edge over the four codes, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -164,34 +169,35 @@ from 20 mV below to 20 mV above the trip point at code 32 and back, rising / fal
      - REF 0.65 V
      - REF 0.75 V
    * - typical
-     - 1.90 / 1.90
-     - 1.56 / 1.77
+     - 1.60 / 1.79
+     - 1.28 / 1.63
    * - slow_cold
-     - 3.82 / 4.10
-     - 3.14 / 3.79
+     - 3.10 / 3.66
+     - 2.50 / 3.22
    * - fast_hot
-     - 1.19 / 1.30
-     - 0.98 / 1.22
+     - 1.21 / 1.27
+     - 0.93 / 1.17
    * - ss_cold_high_bcs
-     - 2.01 / 1.94
-     - 1.85 / 1.80
+     - 1.94 / 2.18
+     - 1.70 / 1.94
    * - ss_cold_low_bcs
-     - 2.71 / 2.89
-     - 2.32 / 2.72
+     - 2.70 / 3.09
+     - 2.22 / 2.76
    * - ss_hot_low_wcs
-     - 2.35 / 2.53
-     - 1.88 / 2.41
+     - 2.00 / 2.37
+     - 1.61 / 2.17
    * - ff_hot_low_wcs
-     - 1.43 / 1.87
-     - 1.03 / 1.60
+     - 1.15 / 1.59
+     - 0.89 / 1.40
    * - ff_hot_low_bcs
-     - 1.13 / 1.38
-     - 0.87 / 1.25
+     - 1.05 / 1.41
+     - 0.83 / 1.26
    * - ff_cold_high_bcs
-     - 1.57 / 1.58
-     - 1.34 / 1.47
+     - 1.44 / 1.50
+     - 1.14 / 1.36
 
-slow_cold stays the slowest case; no crossing comes near it.
+slow_cold at REF 0.65 V stays the slowest case (3.66 ns, falling edge at code 63), and no crossing
+comes near it.
 
 Input mux
 ---------
@@ -208,46 +214,46 @@ Input mux
      - Pad side 0.65 / 0.75
      - 40 mV step
    * - typical
-     - 0.73 / 0.57
-     - 0.84 / 0.70
-     - 0.41
-   * - slow_cold
-     - 1.65 / 0.93
-     - 1.75 / 1.04
-     - 0.65
-   * - fast_hot
-     - 0.44 / 0.40
-     - 0.57 / 0.53
-     - 0.30
-   * - ss_cold_high_bcs
-     - 1.06 / 0.72
-     - 1.14 / 0.83
-     - 0.55
-   * - ss_cold_low_bcs
-     - 1.48 / 0.85
-     - 1.55 / 0.93
-     - 0.58
-   * - ss_hot_low_wcs
-     - 1.13 / 0.80
-     - 1.21 / 0.91
-     - 0.53
-   * - ff_hot_low_wcs
-     - 0.57 / 0.48
-     - 0.70 / 0.62
+     - 0.65 / 0.51
+     - 0.72 / 0.60
      - 0.35
+   * - slow_cold
+     - 1.45 / 0.83
+     - 1.51 / 0.90
+     - 0.55
+   * - fast_hot
+     - 0.39 / 0.35
+     - 0.48 / 0.45
+     - 0.26
+   * - ss_cold_high_bcs
+     - 0.94 / 0.65
+     - 0.99 / 0.72
+     - 0.48
+   * - ss_cold_low_bcs
+     - 1.34 / 0.77
+     - 1.37 / 0.81
+     - 0.50
+   * - ss_hot_low_wcs
+     - 1.00 / 0.72
+     - 1.04 / 0.78
+     - 0.45
+   * - ff_hot_low_wcs
+     - 0.50 / 0.43
+     - 0.59 / 0.53
+     - 0.30
    * - ff_hot_low_bcs
-     - 0.52 / 0.44
-     - 0.62 / 0.55
-     - 0.31
+     - 0.47 / 0.40
+     - 0.54 / 0.48
+     - 0.27
    * - ff_cold_high_bcs
-     - 0.49 / 0.41
-     - 0.61 / 0.55
-     - 0.32
+     - 0.43 / 0.37
+     - 0.52 / 0.47
+     - 0.27
 
 REF 0.65 V is the slower end at every corner. The 0.5 ns budget of the plan is missed at slow_cold
-and at the slow crossings (listed in signoff/pending as input_mux_settle_budget); the full-swing
-change only follows SEL_REF a clock cycle before it is used, and the delay holds with the 40 mV
-step.
+and at the slow crossings (listed in signoff/pending as input_mux_settle_budget). The full-swing
+change only follows SEL_REF a clock cycle before it is used, and the delay rows hold with the 40 mV
+step, which takes 0.55 ns at its slowest.
 
 Rail clamp
 ----------
@@ -269,61 +275,61 @@ peak current during the 20 us ramp and the current 10 us after it, and the peak 
      - 1.85
      - 1.35
      - 2.2
-     - 0.18
+     - 0.179
      - 355
    * - slow_cold
      - 2.95
      - 2.27
      - 2.2
-     - 0.003
+     - 0.00306
      - 242
    * - fast_hot
      - 1.10
      - 0.90
      - 20.8
-     - 10.0
+     - 10
      - 465
    * - ss_cold_high_bcs
      - 1.46
      - 1.12
      - 1.6
-     - 0.001
+     - 0.000862
      - 388
    * - ss_cold_low_bcs
      - 1.45
      - 1.13
      - 1.0
-     - 0.0004
+     - 0.000392
      - 242
    * - ss_hot_low_wcs
      - 2.22
      - 1.59
      - 2.4
-     - 0.22
+     - 0.216
      - 252
    * - ff_hot_low_wcs
      - 2.22
      - 1.82
-     - 340
-     - 8.7
+     - 340.4
+     - 8.72
      - 320
    * - ff_hot_low_bcs
      - 1.09
      - 0.90
      - 15.3
-     - 8.7
+     - 8.72
      - 320
    * - ff_cold_high_bcs
      - 1.46
      - 1.09
      - 1.4
-     - 0.05
+     - 0.0469
      - 465
 
 The trigger tau stays at or above 1.09 us (ff_hot_low_bcs), so the clamp holds through an HBM decay
 at every crossing. At ff_hot_low_wcs the long tau and the low threshold of fast, hot transistors let
-the clamp conduct 340 uA during a 20 us ramp; it lets go by the end of the ramp, and the current
-after it, 8.7 uA, is the clamp's subthreshold leakage at 85 C. No row covers that transient; the
+the clamp conduct 340 uA during a 20 us ramp. It lets go by the end of the ramp, and the current
+after it, 8.7 uA, is the clamp's subthreshold leakage at 85 C. No row covers that transient, and the
 README's power-up rule (calibrate after VDD has settled) covers its effect on calibration.
 
 Supply
@@ -340,39 +346,42 @@ row is set at typical alone.
      - Input 0
      - Input 1
    * - typical
-     - 30.8
-     - 89.7
+     - 30.6
+     - 92.9
    * - slow_cold
-     - 16.5
-     - 37.6
+     - 20.4
+     - 49.4
    * - fast_hot
-     - 55.8
-     - 186.8
+     - 43.0
+     - 147.7
    * - ss_cold_high_bcs
-     - 37.0
-     - 95.9
+     - 34.6
+     - 92.8
    * - ss_cold_low_bcs
-     - 26.2
-     - 62.6
+     - 24.5
+     - 60.5
    * - ss_hot_low_wcs
-     - 23.8
-     - 70.6
+     - 23.0
+     - 69.9
    * - ff_hot_low_wcs
-     - 27.4
-     - 85.1
+     - 27.6
+     - 89.7
    * - ff_hot_low_bcs
-     - 42.6
-     - 135.6
+     - 32.9
+     - 107.5
    * - ff_cold_high_bcs
-     - 40.8
-     - 111.2
+     - 40.6
+     - 117.1
 
 Whole circuit
 -------------
 
-``benches/calibrate.sp`` and ``benches/delay.sp`` with the logic in d_cosim, nominal devices. The
-configuration holds both to the rows trip_error and delay at these crossings; the run ended with
-both met: trip error from -0.54 to 0.75 mV, delay at most 3.36 ns.
+``benches/calibrate.sp`` and ``benches/delay.sp`` with the logic in d_cosim. The configuration
+holds both to the rows trip_error and delay at these crossings. The delay bench steps the pad 20 mV
+past the calibrated trip point each way (step) and brings it from each rail to 20 mV past the trip
+point (rail). The delay was run again by itself once the bench had its edges from the rails. Both
+rows were met, with the trip error from -0.36 to 0.71 mV and the delay at most 3.95 ns (the fall
+from VDD at ss_cold_low_bcs and REF 0.65 V).
 
 .. list-table::
    :header-rows: 1
@@ -382,87 +391,166 @@ both met: trip error from -0.54 to 0.75 mV, delay at most 3.36 ns.
      - Trip error (mV)
      - Final code
      - Cycles to DONE
-     - Delay rise / fall (ns)
+     - Step delay rise / fall (ns)
+     - Rail delay rise / fall (ns)
    * - ss_cold_high_bcs
      - 0.65
-     - -0.30
+     - -0.22
      - 28
      - 13.99
-     - 2.38 / 2.32
+     - 1.92 / 2.08
+     - 2.38 / 3.31
    * - ss_cold_high_bcs
      - 0.75
-     - 0.58
+     - 0.57
      - 27
      - 13.99
-     - 2.13 / 2.10
+     - 1.70 / 1.87
+     - 1.96 / 2.94
    * - ss_cold_low_bcs
      - 0.65
-     - 0.00
+     - -0.36
      - 32
      - 13.99
-     - 3.09 / 3.36
+     - 2.57 / 2.86
+     - 2.95 / 3.95
    * - ss_cold_low_bcs
      - 0.75
-     - 0.41
+     - 0.02
      - 32
      - 13.99
-     - 2.65 / 3.10
+     - 2.20 / 2.58
+     - 2.27 / 3.48
    * - ss_hot_low_wcs
      - 0.65
-     - -0.54
-     - 30
-     - 13.99
-     - 2.75 / 2.98
-   * - ss_hot_low_wcs
-     - 0.75
-     - 0.75
+     - 0.71
      - 29
      - 13.99
-     - 2.27 / 2.82
+     - 2.13 / 2.44
+     - 2.58 / 3.53
+   * - ss_hot_low_wcs
+     - 0.75
+     - 0.59
+     - 29
+     - 13.99
+     - 1.77 / 2.24
+     - 2.05 / 3.18
    * - ff_hot_low_wcs
      - 0.65
-     - 0.22
-     - 23
+     - 0.54
+     - 24
      - 13.99
-     - 1.75 / 2.16
+     - 1.33 / 1.68
+     - 1.69 / 2.52
    * - ff_hot_low_wcs
      - 0.75
-     - -0.40
-     - 19
-     - 13.99
-     - 1.35 / 1.88
-   * - ff_hot_low_bcs
-     - 0.65
-     - -0.06
-     - 27
-     - 13.99
-     - 1.41 / 1.64
-   * - ff_hot_low_bcs
-     - 0.75
-     - -0.32
-     - 25
-     - 13.99
-     - 1.16 / 1.52
-   * - ff_cold_high_bcs
-     - 0.65
-     - 0.01
-     - 23
-     - 13.99
-     - 1.83 / 1.81
-   * - ff_cold_high_bcs
-     - 0.75
-     - 0.17
+     - -0.10
      - 22
      - 13.99
-     - 1.63 / 1.72
+     - 1.03 / 1.47
+     - 1.54 / 2.26
+   * - ff_hot_low_bcs
+     - 0.65
+     - -0.34
+     - 26
+     - 13.99
+     - 1.23 / 1.51
+     - 1.58 / 2.19
+   * - ff_hot_low_bcs
+     - 0.75
+     - -0.09
+     - 24
+     - 13.99
+     - 0.97 / 1.34
+     - 1.31 / 1.96
+   * - ff_cold_high_bcs
+     - 0.65
+     - 0.17
+     - 24
+     - 13.99
+     - 1.46 / 1.49
+     - 1.70 / 2.42
+   * - ff_cold_high_bcs
+     - 0.75
+     - 0.32
+     - 23
+     - 13.99
+     - 1.23 / 1.38
+     - 1.47 / 2.22
 
-What was not run at the crossings: the mismatch samples, the overshoot, leakage and hbm benches,
-and any extracted netlist (no layout is drawn yet).
+Pad above VDD
+-------------
+
+``make cal_pad_above_vdd`` runs ``benches/calibrate.sp`` with the pad held 1 V above VDD through
+50 ohm during the whole calibration, at the three corners and REF 0.65, 0.70 and 0.75 V, with the
+core extracted as in ``signoff run``. The pad then returns below REF and ramps through the trip
+point as in the normal run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - REF (V)
+     - Trip error (mV)
+     - Final code
+     - Cycles to DONE
+   * - typical
+     - 0.65
+     - 0.72
+     - 26
+     - 13.99
+   * - typical
+     - 0.7
+     - 0.41
+     - 26
+     - 13.99
+   * - typical
+     - 0.75
+     - 0.11
+     - 26
+     - 13.99
+   * - slow_cold
+     - 0.65
+     - 0.60
+     - 31
+     - 13.99
+   * - slow_cold
+     - 0.7
+     - 0.68
+     - 31
+     - 13.99
+   * - slow_cold
+     - 0.75
+     - 0.77
+     - 31
+     - 13.99
+   * - fast_hot
+     - 0.65
+     - 0.11
+     - 22
+     - 13.99
+   * - fast_hot
+     - 0.7
+     - -0.57
+     - 22
+     - 13.99
+   * - fast_hot
+     - 0.75
+     - 0.20
+     - 21
+     - 13.99
+
+Every figure matches the run with the pad below REF during calibration (``signoff run
+signoff/cotter_guard.toml``) to within 0.0001 mV, so the T-switches keep the pad off INP while
+SEL_REF is high.
+
+What was not run at the crossings: the mismatch samples and the overshoot, leakage and hbm benches.
 
 Failures found
 --------------
 
-An earlier run of the same target, with the comparator mirror at 6 um x 0.5 um, found the
-comparator dead at ff_hot_low_bcs with REF 0.75 V: the input pair left saturation and the output
-never switched. The mirror was mended (doc/failures.rst, Comparator), and the run above is the one
-after the fix. No crossing fails now.
+An earlier run, with the comparator mirror at 6 um x 0.5 um, found the comparator dead at
+ff_hot_low_bcs with REF 0.75 V: the input pair left saturation and the output never switched. The
+mirror was mended (doc/failures.rst, Comparator). With the drawn core the first run stopped in
+``benches/blocks/core_transfer.sp``, which read devices that extraction renames (doc/failures.rst,
+Layout). The run above is the one after that fix. No crossing fails now.

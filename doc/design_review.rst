@@ -2,8 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reading the specification, the plan and the locked
-limits and working concrete cases through them by hand. A second review of the plan added the
-last four findings. Each finding below names the failing case, its severity, the fix that is now in
+limits and working concrete cases through them by hand. A second review of the plan added findings
+8 to 11. Findings 12 to 17 come from a review of the first landing, run with the inner nodes saved,
+and of the plan for the drawn core; figures named "extracted" come from the runs with the four core
+cells drawn by ``layout/core.py`` and extracted by signoff. Findings 18 to 22 come from a fresh
+review of the bias and switch scheme of the comparator and trim DAC, worked at slow_cold, fast_hot
+and the crossings with REF 0.65 and 0.75 V. Each finding below names the failing case, its severity, the fix that is now in
 the design, and the test or run that covers it.
 
 .. list-table::
@@ -21,18 +25,20 @@ the design, and the test or run that covers it.
        calibration.
      - serious
      - Each mux branch is a T-switch whose middle node is shunted to VSS while the branch is off.
-     - ``overshoot.ref_shift_mv`` and ``overshoot.ref_hold_mv`` at every corner. The calibration
-       with the pad held 1 V above VDD is a make target not built yet (listed in signoff/pending).
+     - ``overshoot.ref_shift_mv`` and ``overshoot.ref_hold_mv`` at every corner (ref_hold_mv at
+       most 0.005 mV in ``signoff run signoff/cotter_guard.toml`` with the core extracted), and
+       ``make cal_pad_above_vdd``, which calibrates with the pad held 1 V above VDD at the three
+       corners, outside CI (figures in doc/crossings.rst).
    * - 2
      - Trigger tau of a 0.5 us clamp falls to 0.3 us at fast_hot, so the clamp lets go during an
        HBM decay; at slow_cold a 1 us supply ramp turns it fully on.
      - serious
      - Tau of at least 1 us at fast_hot; whole-circuit benches start with VDD settled; the
        clamp's power-up has its own bench.
-     - ``hbm.nd_rail_v`` (peak VDD - VSS in the ND mode) from ``make hbm``: 1.09, 1.26 and
-       0.94 V at typical, slow_cold and fast_hot; signoff does not run the unpowered deck (listed
-       in signoff/pending). ``benches/blocks/clamp_powerup.sp`` with 20 us and 1 us ramps, trigger
-       tau 1.09 us at its lowest (``make crossings``, doc/crossings.rst).
+     - ``hbm.nd_rail_v`` (peak VDD - VSS in the ND mode), printed by the hbm bench that
+       ``signoff run signoff/cotter_guard.toml`` runs for rows hbm_ns and hbm_nd: 1.09, 1.26 and
+       0.94 V at typical, slow_cold and fast_hot. ``benches/blocks/clamp_powerup.sp`` with 20 us
+       and 1 us ramps (``make crossings``, doc/crossings.rst).
    * - 3
      - The cycle count left out the synchroniser's two edges and the edge that applies SEL_REF, so
        DONE landed at edge 15 to 17; DONE also rose while OUT still showed REF against REF.
@@ -101,3 +107,109 @@ the design, and the test or run that covers it.
        REF 0.65 V, the calibration left -0.30 mV and the delay was 2.38 ns. The run found a failure at another crossing instead: at ff, 85 C, 1.08 V and
        REF 0.75 V the input pair left saturation and the comparator never switched, mended in the
        comparator's mirror (doc/failures.rst).
+   * - 12
+     - Delay margin was 7% before any layout: 4.65 ns at slow_cold and REF 0.65 V against 5 ns.
+       TRIMN swung only 0.31 to 0.83 V for +-20 mV at the input and took about 4 ns to reach the
+       first inverter's threshold, and drawing the DAC would add load on TRIMN and TRIMP.
+     - serious
+     - The bias is a chain of eight rppd segments into a diode of 32 DAC units, whose current holds
+       at slow_cold; the tail is 80 fingers; the bit switches are driven from VCAS, a tap of the
+       bias chain, so each switch saturates and acts as a cascode that keeps its bit net off TRIMN;
+       the first inverter is 1.5 um / 1 um (doc/failures.rst, entry "Delay margin at slow_cold").
+     - Rows delay and delay_ref_range of ``signoff run signoff/cotter_guard.toml`` with the core
+       extracted: for the 20 mV steps, worst 3.09 ns (delay) and 3.27 ns (delay_ref_range), both
+       at slow_cold, the latter at REF 0.65 V (the edges from a rail are row 18). Row core_delay of ``signoff run signoff/cotter_core.toml`` on the drawn
+       comparator and DAC over codes 0, 31, 32 and 63: worst 3.66 ns at slow_cold, REF 0.65 V.
+   * - 13
+     - No mirror ratio was a device count: the bias diode was 44 fingers of 0.5 um against DAC
+       units of 0.6 um, so the unit current was not the ratio its comment gave, and two comments
+       were false.
+     - serious
+     - The bias diode is 32 DAC units (0.6 um x 2 um) inside the DAC's array, typed out with the
+       array by ``tools/gen_trim_dac.py``; the tail is 80 fingers of its own unit, 1 um x 0.7 um,
+       sized for the tail's headroom at REF 0.65 V; NBIAS is a port of trim_dac.
+     - Row core_trip_mismatch of ``signoff run signoff/cotter_core.toml`` on the drawn DAC and
+       comparator: 16 trip points after a 6-bit search, -0.49 to 0.63 mV. LVS of trim_dac matches
+       146 devices.
+   * - 14
+     - A pad edge kicks REF by about 100 mV through the comparator's kickback on INM; several pads
+       may share one REF.
+     - minor
+     - None for one pad, where the kick lasts a fraction of a nanosecond and REF holds within
+       0.005 mV after it. The datasheet gives the kick per edge and the decoupling for shared use.
+     - ``overshoot.ref_shift_mv`` with the core extracted: 92 to 121 mV over the three corners at
+       1.08 and 1.32 V. The datasheet is not built yet (listed in signoff/pending).
+   * - 15
+     - The mux's pad-branch n-well sits on PADP, which goes about 0.54 V below VSS at slow_cold in
+       an undershoot, so that well injects into the substrate beside the receiver.
+     - serious
+     - In ``layout/core.py`` that well has its own P+ ring on VSS and N+ ring on VDD inside the
+       cell's rings.
+     - signoff's drc on input_mux (the kit's whole deck, LU.b included): no violation.
+   * - 16
+     - A wire estimate on the top level's TRIMN would stay after extraction and count the wire
+       twice; the bit nets G0 to G5, not TRIMN, carry the array's length.
+     - serious
+     - The switches sit at the array's edge beside the comparator; the bit nets run along the
+       array; the drawn cells carry no estimated wire loads, and the top level keeps only the
+       comparator-to-DAC hops (2 fF on each of TRIMP and TRIMN).
+     - Extraction of the drawn cells in ``signoff run signoff/cotter_core.toml``: 76.7 fF of
+       wiring in comparator and 259.5 fF in trim_dac; core_delay at codes 0, 31, 32 and 63 as in
+       row 12.
+   * - 17
+     - The CI budget counted none of the drawn core: extraction on every whole-circuit run and a
+       second configuration with the kit's whole DRC deck.
+     - serious
+     - ``make check`` runs both configurations side by side, so the single-threaded DRC and LVS
+       overlap the simulations, and prints each one's wall time. The faults aim at short rows
+       (an LVS mismatch and a leakage row). The calibrate, function and supply benches run with a
+       0.3 ns maximum step instead of 0.1 ns (doc/failures.rst, Sign-off runs).
+     - The wall times printed by ``.ci/run``. In ``make check`` on this machine cotter_guard took
+       1569 s with the 0.1 ns step and 913 s with 0.3 ns, beside 387 to 419 s for cotter_core;
+       the whole target took 16.8 minutes.
+   * - 18
+     - With the pad at VDD, INP at VDD lifts TAIL to about 0.49 V and TRIMN to 1.05 V at
+       slow_cold, and only the tail current of about 23 uA pulls them back. A fall from VDD to
+       20 mV below the trip point takes longer than the 20 mV step of the delay bench: 4.8 to
+       6.35 ns for the comparator and DAC alone at codes 16 to 63, slow_cold and REF 0.65 V
+       (a recovery deck of the review on the extracted cells, not in the project).
+     - serious
+     - The delay bench now also steps from VDD to 20 mV below the trip point and from VSS to
+       20 mV above it, and reports the worse start of each edge. A circuit fix (a clamp on
+       TRIMN's upward swing, or more tail current at slow_cold) is not built yet and is listed
+       in signoff/pending as comparator_rail_recovery.
+     - Rows delay and delay_ref_range of ``signoff run signoff/cotter_guard.toml`` at the
+       calibrated code, with the core extracted: worst 4.38 ns (delay) and 4.71 ns (delay_ref_range, REF 0.65 V), both the fall from VDD at slow_cold, against 3.09 and 3.27 ns for the 20 mV steps.
+   * - 19
+     - The step from code 31 to 32 is 2.2 to 2.8 units instead of 2, because each bit's switch
+       sets its bit net a little differently and the units have only 0.08 to 0.10 V of margin at
+       slow_cold, so their current follows the bit net. It reaches 1.86 mV at ss_cold_high_bcs
+       and REF 0.65 V.
+     - minor
+     - None now. The half-step unit still leaves at most 1.15 mV there, and the mean step stays
+       within 1.26 to 1.60 mV. Equal switch fingers and a switch in series with the bias diode
+       would bring the carry step back to 2 units.
+     - ``make crossings``, ``benches/blocks/core_transfer.sp`` (doc/crossings.rst).
+   * - 20
+     - The tail is its own unit, so its ratio to the bias current runs from 3.4 at slow_cold to
+       7.5 at fast_hot (23 to 92 uA). At ff, 85 C, 1.08 V and REF 0.75 V the input pair sits
+       0.04 to 0.05 V inside triode at the trip point.
+     - minor
+     - None now. The comparator still switches there, and the crossings meet the trip error and
+       delay rows at both REF ends.
+     - ``make crossings`` at ff_hot_low_wcs and ff_hot_low_bcs (doc/crossings.rst).
+   * - 21
+     - At fast_hot VCAS is 0.91 V against TRIMN at 0.66 V, so the bit 0 switch keeps only
+       0.008 V of Vds above its Vdsat.
+     - minor
+     - None now. The bit's own current is one unit, so a switch in triode moves the trip point
+       by a fraction of a step.
+     - ``calibrate.trip_error_mv`` at fast_hot with mismatch samples.
+   * - 22
+     - Three comments in ``cells/trim_dac.spice`` gave figures that a run does not show (the
+       bias current, the unit's share of it, and the switch drops), and two in doc/failures.rst
+       held for some bits only.
+     - minor
+     - The comments, typed out by ``tools/gen_trim_dac.py``, and the two notes now give the
+       figures of the review's runs.
+     - Reading; no run.

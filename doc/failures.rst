@@ -78,8 +78,8 @@ Delay margin at slow_cold
    3. A class-A second stage (PMOS common source matched to the mirror, sink from NBIAS) in place
       of the first inverter, so that its threshold tracks the first stage's balance. The rising edge
       took 3.79 ns, because a sink of a few uA slews the stage node slowly. Dropped.
-   4. Fix: the bit switches are driven from VCAS, a tap of the bias string about 0.75 V above
-      VSS, so each switch saturates and acts as a cascode. The bit nets no longer follow TRIMN or
+   4. Fix: the bit switches are driven from VCAS, a tap of the bias string 0.75 to 0.97 V
+      above VSS over the corners, so each switch saturates and acts as a cascode. The bit nets no longer follow TRIMN or
       TRIMP. At code 0 the delay fell from 4.46 to 2.96 ns. The first inverter is now 1.5 um /
       1 um, which moves its threshold less under a slow input, and the tail is 80 fingers. The
       schematic with the floorplan wires gives a worst delay of 3.59 ns over codes 0, 31, 32 and
@@ -90,7 +90,8 @@ Trim step fell below 1.2 mV with the larger tail
    With the bias diode rebuilt from 32 DAC units and the tail at 88 fingers, the tail carried 6
    times the bias current and the step fell to 1.07 mV at slow_cold and REF 0.75 V
    (``benches/blocks/core_transfer.sp``). The tail is now 80 fingers, and the cascode tap moved one
-   segment up, which raised the least unit margin Vds - Vdsat from 0.04 to 0.12 V at slow_cold. The
+   segment up, which raised the least margin Vds - Vdsat of the bit 4 and bit 5 units from 0.04 to 0.12 V at
+   slow_cold (the bit 2 units keep 0.076 V). The
    step is 1.23 to 1.58 mV over the three corners.
 
 Layout
@@ -140,3 +141,38 @@ Shorted pair dummies put false area on TAIL
    that is not drawn. The dummies are now off devices from TAIL to VSS (gate, source and bulk on
    VSS), XM10 and XM11 in ``cells/comparator.spice``. The mirror's dummies stay shorted on VDD,
    where the doubled area loads no signal node.
+
+The core's margin bench lost its devices on the extracted core
+   ``benches/blocks/core_transfer.sp`` read the tail's and two DAC units' saturation voltage from the
+   instances XM3, XU5_0 and XU4_0. Extraction renames every device, so with the drawn cells under
+   ``make crossings`` ngspice found no such device and the bench stopped at every corner. The bench
+   now biases replicas of a tail finger and a DAC unit from NBIAS, with each drain set to the node
+   of the device that it copies, and reads their saturation voltage. On the schematic at typical
+   and REF 0.65 V the replicas give the same margins as the instances to within 1 uV (tail 0.164 V,
+   units 0.207 and 0.197 V).
+
+Sign-off runs
+-------------
+
+The whole-circuit runs took 26 minutes with the core extracted
+   With the four core cells extracted, ``signoff run signoff/cotter_guard.toml`` took 1569 s beside
+   the 419 s of ``signoff/cotter_core.toml``, and ``make check`` 28.6 minutes, against a CI budget of
+   30 minutes. The long benches (calibrate, delay, function, supply) held a 0.1 ns maximum step over
+   about 3 us, so every run took at least 29,000 time points on the extracted DAC. With a 0.3 ns
+   maximum step a calibrate run at typical took 54 s instead of 141 s. The trip errors at typical,
+   slow_cold and fast_hot and two mismatch samples at slow_cold moved by at most 0.0001 mV, and the
+   supply current not at all. The delay at slow_cold and REF 0.65 V moved by only 5 ps, but the
+   delay bench's known-answer test, whose stand-in switches OUT from digital events, then read
+   2.29 ns for a 2.1 ns edge, so the delay bench keeps its 0.1 ns step. Calibrate, function and
+   supply run at 0.3 ns, and ``make check`` then took 16.8 minutes (cotter_guard 913 s, with the
+   delay bench's edges from each rail added).
+
+
+Edges from a rail were slower than the delay bench's steps
+   The delay bench stepped the pad only between 20 mV on either side of the trip point. With the pad
+   at VDD, TAIL rises to about 0.49 V and TRIMN to 1.05 V at slow_cold, and the tail current of
+   about 23 uA must pull both back before the output falls. The bench now also brings the pad from
+   VDD to 20 mV below the trip point and from VSS to 20 mV above it. The whole circuit at its
+   calibrated code meets the delay rows with those edges (4.71 ns at slow_cold and REF 0.65 V),
+   but the comparator and DAC alone at codes 16 to 63 take 4.8 to 6.35 ns there. That case is open
+   in signoff/pending as comparator_rail_recovery, and no circuit fix has been tried yet.

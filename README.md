@@ -16,73 +16,117 @@ input to the pad. It runs from 1.08 to 1.32 V, -40 to 85 C, with REF from 0.65 t
   REF ──┴──────────────────────────────────────────────────┴────────────────────┘  ▲        │
                                                                SEL_REF             │        │
   rail_clamp: VDD ── RC trigger ── 3 inverters ── lv NMOS ── VSS         trim_dac (6 bit)   │
-  bias: VDD ── rhigh ── diode NMOS (NBIAS) ─────────────────────────────► comparator, trim_dac
+  trim_dac bias: VDD ── 8 rppd (VCAS tap) ── 32 diode units (NBIAS) ──────► comparator tail
   cotter_cal (SystemVerilog): CLK, RST_N, CMP = OUT ─► SEL_REF, TRIM[5:0], DONE
 ```
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads, no extracted
-layout yet) and names the corner of the run that made it. The corners are typical (tt, 1.20 V,
-27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives),
-all at REF 0.70 V unless the row says otherwise. The figures are those of
-`signoff run signoff/cotter_guard.toml` on the schematic.
+The secondary stage, the mux, the comparator and the trim DAC are drawn by `layout/core.py` and
+every whole-circuit figure below comes from their extracted layout. The primary devices, the rail
+clamp and the output buffer stay schematic, because they belong to the pad ring. signoff marks a
+row "met on the schematic" while any cell of the run is schematic, so the tables say which cells
+were extracted. The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
+passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), all at REF 0.70 V unless the row says
+otherwise.
 
-| row | limit | worst figure | run that made it | status |
+### Whole circuit
+
+Figures of `signoff run signoff/cotter_guard.toml` in `make check`, with esd_secondary, input_mux,
+comparator and trim_dac extracted and esd_primary, rail_clamp and the kit buffer schematic. The
+delay bench steps the pad 20 mV past the calibrated trip point each way and also brings it from
+each rail to 20 mV past the trip point. The worst delay is the fall from VDD (4.71 ns at slow_cold
+and REF 0.65 V), against 3.27 ns for the 20 mV steps.
+
+| row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| received bits that differ from the pad pattern, whole circuit with logic, typical corner | at most 0 bits | 0 bits | typical, schematic | met on the schematic |
-| received bits that differ from the pad pattern, whole circuit with logic | at most 0 bits | 0 bits | typical, schematic | met on the schematic |
-| rising trip point minus REF after power-up calibration; transistors with logic | at least -4, at most 4 mV | 0.8675 mV | fast_hot vref=0.7, schematic | met on the schematic |
-| rising trip point minus REF after calibration, fixed-seed mismatch samples | at least -4, at most 4 mV | 1.237 mV | slow_cold vref=0.75 sample 4, schematic | met on the schematic |
-| 10 MHz clock cycles from reset release to calibration done | at most 16 cycles | 13.993 cycles | typical vref=0.65, schematic | met on the schematic |
-| trim code left by calibration | at least 1, at most 62 code | 22 code | fast_hot vref=0.7, schematic | met on the schematic |
-| trim code left by calibration, fixed-seed mismatch samples | at least 1, at most 62 code | 18 code | fast_hot vref=0.75 sample 6, schematic | met on the schematic |
-| pad to buffered output at 20 mV overdrive past the trip point, worse of rising and falling | at most 5 ns | 4.425 ns | slow_cold, schematic | met on the schematic |
-| receiver gate above VDD, pad driven 1 V above VDD through 50 ohm with 1 ns edges | at most 0.9 V | 0.73981 V | slow_cold vdd=1.32, schematic | met on the schematic |
-| receiver gate below VSS, pad driven 1 V below VSS through 50 ohm with 1 ns edges | at most 0.7 V | 0.54321 V | slow_cold vdd=1.08, schematic | met on the schematic |
-| pad current with the pad at VDD, 85 C and 1.32 V | at most 300 nA | 180.43 nA | fast_hot temp=85 vdd=1.32, schematic | met on the schematic |
-| magnitude of the pad current with the pad at VSS, 85 C and 1.32 V | at most 300 nA | 96.928 nA | fast_hot temp=85 vdd=1.32, schematic | met on the schematic |
-| VDD current after calibration, pad at either rail, logic idle, from a transient | at most 120 uA | 90.03 uA | typical, schematic | met on the schematic |
-| receiver gate from VSS, 2 kV HBM into the pad, NS mode | at most 1.5 V | 0.854 V | slow_cold, schematic, `make hbm` in plain ngspice | stretch; signoff does not run it (signoff/pending) |
-| receiver gate from VSS, 2 kV HBM into the pad, ND mode | at most 1.5 V | 0.829 V | slow_cold, schematic, `make hbm` in plain ngspice | stretch; signoff does not run it (signoff/pending) |
-| Verilog-A trip point against the transistors, worst of the 64 trim codes | at most 2 mV | - | - | not measured |
-| failed checks of the self-checking logic bench around the analog model | at most 0 checks | - | - | not measured |
-| outputs still unknown after reset in Icarus | at most 0 outputs | - | - | not measured |
-| worst setup slack of the routed logic, slow Liberty corner, 5% derate | at least 0 ns | - | - | not measured |
-| worst hold slack of the routed logic, fast Liberty corner, 5% derate | at least 0 ns | - | - | not measured |
-| detailed-route violations of the routed logic | at most 0 markers | - | - | not measured |
-| pad to buffered output at 20 mV overdrive, worse edge, over the REF range | at most 5 ns | 4.653 ns | slow_cold vref=0.65, schematic | met on the schematic |
+| received bits that differ from the pad pattern, whole circuit with logic, typical corner | at most 0 bits | 0 bits | typical, core extracted | met |
+| received bits that differ from the pad pattern, whole circuit with logic | at most 0 bits | 0 bits | typical, core extracted | met |
+| rising trip point minus REF after power-up calibration; transistors with logic | at least -4, at most 4 mV | 0.7667 mV | slow_cold vref=0.75, core extracted | met |
+| rising trip point minus REF after calibration, fixed-seed mismatch samples | at least -4, at most 4 mV | 1.3201 mV | slow_cold vref=0.75 sample 8, core extracted | met |
+| 10 MHz clock cycles from reset release to calibration done | at most 16 cycles | 13.9931 cycles | typical vref=0.65, core extracted | met |
+| trim code left by calibration | at least 1, at most 62 code | 21 code | fast_hot vref=0.75, core extracted | met |
+| trim code left by calibration, fixed-seed mismatch samples | at least 1, at most 62 code | 19 code | fast_hot vref=0.75 sample 3, core extracted | met |
+| pad to buffered output at 20 mV overdrive past the trip point, worse of rising and falling | at most 5 ns | 4.383 ns | slow_cold, core extracted | met |
+| receiver gate above VDD, pad driven 1 V above VDD through 50 ohm with 1 ns edges | at most 0.9 V | 0.7398122 V | slow_cold vdd=1.32, core extracted | met |
+| receiver gate below VSS, pad driven 1 V below VSS through 50 ohm with 1 ns edges | at most 0.7 V | 0.5432687 V | slow_cold vdd=1.08, core extracted | met |
+| pad current with the pad at VDD, 85 C and 1.32 V | at most 300 nA | 179.6762 nA | fast_hot temp=85 vdd=1.32, core extracted | met |
+| magnitude of the pad current with the pad at VSS, 85 C and 1.32 V | at most 300 nA | 96.75935 nA | fast_hot temp=85 vdd=1.32, core extracted | met |
+| VDD current after calibration, pad at either rail, logic idle, from a transient | at most 120 uA | 93.2454 uA | typical, core extracted | met |
+| Verilog-A trip point against the transistors, worst of the 64 trim codes | at most 2 mV | - | - | not built yet (signoff/pending) |
+| failed checks of the self-checking logic bench around the analog model | at most 0 checks | - | - | not built yet (signoff/pending) |
+| outputs still unknown after reset in Icarus | at most 0 outputs | - | - | not built yet (signoff/pending) |
+| worst setup slack of the routed logic, slow Liberty corner, 5% derate | at least 0 ns | - | - | not built yet (signoff/pending) |
+| worst hold slack of the routed logic, fast Liberty corner, 5% derate | at least 0 ns | - | - | not built yet (signoff/pending) |
+| detailed-route violations of the routed logic | at most 0 markers | - | - | not built yet (signoff/pending) |
+| pad to buffered output at 20 mV overdrive, worse edge, over the REF range | at most 5 ns | 4.712 ns | slow_cold vref=0.65, core extracted | met |
+| receiver gate from VSS, 2 kV HBM into the pad, NS mode | at most 1.5 V | 0.8536229 V | slow_cold, core extracted | stretch, met |
+| receiver gate from VSS, 2 kV HBM into the pad, ND mode | at most 1.5 V | 0.828589 V | slow_cold, core extracted | stretch, met |
+
+### Drawn core cells
+
+Figures of `signoff run signoff/cotter_core.toml` in `make check`. Each bench holds its cells
+extracted from `build/gds/CELL.gds`. core_delay steps INP 20 mV past the trip point each way at
+codes 0, 31, 32 and 63. From a rail, the comparator and DAC alone at slow_cold and REF 0.65 V take
+4.80, 4.92, 5.40 and 6.35 ns at codes 16, 32, 47 and 63 (a recovery deck of the design review,
+doc/design_review.rst row 18), which is open in `signoff/pending` (comparator_rail_recovery).
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| pad current into the drawn secondary stage, pad at either rail, 85 C and 1.32 V, worse state | at most 300 nA | 84.84508 nA | fast_hot temp=85 vdd=1.32, extracted | met |
+| INP minus REF through the drawn mux while SEL_REF is high, pad side held 0.9 V above VDD and 0.7 V below VSS, worse state | at least -4, at most 4 mV | -0.004748363 mV | fast_hot vref=0.65, extracted | met |
+| drawn comparator, INP to a kit buffer's output at 20 mV overdrive past the trip point, worse edge | at most 5 ns | 3.65937 ns | slow_cold vref=0.65, extracted | met |
+| rising trip point minus REF of the drawn comparator and trim DAC after a 6-bit search, fixed-seed mismatch samples | at least -4, at most 4 mV | 0.626131 mV | typical vref=0.65 sample 8, extracted | met |
+
+| cell | DRC | LVS | area | extracted wiring |
+|---|---|---|---|---|
+| esd_secondary | no violation | 3 devices and 4 ports match | 327.5 um2 | 22.38 fF |
+| input_mux | no violation | 12 devices and 6 ports match | 710.9 um2 | 62.53 fF |
+| comparator | no violation | 11 devices and 8 ports match | 573.5 um2 | 76.66 fF |
+| trim_dac | no violation | 146 devices and 12 ports match | 2866.0 um2 | 259.5 fF |
+
+![drawn core](doc/plots/core.png)
+
+The picture shows, from left to right, esd_secondary, input_mux, comparator and trim_dac, each in
+its P+ ring on VSS and N+ ring on VDD (`make plots`). The comparator's input pair is one common-
+centroid row of eight fingers (INP INP INM INM INM INM INP INP) with an off dummy at each end, the
+mirror above it repeats the order with dummies, and the tail's eight rows lie below it. The trim
+DAC's 64 units and the 32 units of the bias diode share one array, each bit's units spread about its
+centre, with dummy units at the row ends and a dummy row along the outer edges. Its bit switches sit
+at the array's edge beside the comparator, so TRIMP and TRIMN stay short and the bit nets carry the
+length. The mux's pad-branch n-well, which goes below VSS in an undershoot, has rings of its own.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending`, which CI prints.
 
 The crossings that the specification's ranges allow (slow and cold at high supply, fast and hot at
 low supply, and slow transistors against low-resistance passives and fast against high) are run
-outside CI by `make crossings`, which runs the block benches of
+outside CI by `make crossings` on the extracted core. It runs the block benches of
 `benches/crossings/cotter_guard_crossings.toml` and the whole-circuit calibrate and delay benches
-at REF 0.65 and 0.75 V. Its figures are in `doc/crossings.rst`.
+at REF 0.65 and 0.75 V. `make cal_pad_above_vdd` calibrates with the pad held 1 V above VDD. Their
+figures are in `doc/crossings.rst`.
 
 ## Setting up
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice with d_cosim and
-`vlnggen`, Verilator, Icarus Verilog, Python 3 and the `signoff` command. `signoff` is the project's
-sign-off tool and is not part of this repository. Only a run whose last line is `SIGNOFF PASS` is
-signed off. A last line of `SIGNOFF OPEN` means that the rows listed in `signoff/pending` are still
-open.
+`vlnggen`, Verilator, Icarus Verilog, Python 3 with gdstk (`python3 -m pip install gdstk`), KLayout
+for `make plots`, and the `signoff` command. `signoff` is the project's sign-off tool and is not part
+of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
+`SIGNOFF OPEN` means that the rows listed in `signoff/pending` are still open.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
 make demo     # the whole circuit at typical: calibration, then a pad ramp through the trip point
-make check    # builds from source, runs the project's tests, then signoff run, whole
+make check    # builds from source, runs the project's tests, then both signoff runs side by side
 ```
 
-`.ci/run` installs what is missing, runs `make check` and prints the wall time. While you work on a
-circuit, run one bench at one corner, for example `make delay CORNER=slow_cold`. An HBM zap
-finds the part unpowered, so its deck sets no supply and `signoff` does not run it; `make hbm
-CORNER=...` runs it in plain ngspice and prints the peak receiver gate voltage in both modes and
-the peak VDD - VSS in the ND mode (1.26 V at slow_cold). The corners are
-typical, slow_cold and fast_hot.
+`make check` draws the core (`make gds`), runs the tests, and then runs `signoff run` on
+`signoff/cotter_guard.toml` and `signoff/cotter_core.toml` at the same time, so the
+single-threaded DRC and LVS overlap the simulations. It prints each configuration's wall time.
+`.ci/run` installs what is missing, runs `make check` and prints its own wall time. While you work
+on a circuit, run one bench at one corner, for example `make delay CORNER=slow_cold` or `make hbm
+CORNER=fast_hot`. The corners are typical, slow_cold and fast_hot.
 
 ## Using the pad
 
@@ -113,17 +157,19 @@ transistors are off, the search balances only the trim currents and ends near co
 high, and the comparator's offset is left uncorrected. Decouple REF at the pin if it comes through a
 filter, and release reset only after the filter has settled.
 
-The trim moves the trip point by 1.2 to 1.8 mV a step, over a range of at least +-37 mV. The
-transfer is (2c - 63) units for code c, so no code is balanced. While SEL_REF is high one extra unit
-adds half a step, so the search leaves the trip point within half a step of REF.
+The trim moves the trip point by 1.26 to 1.60 mV a step on average and 1.41 to 1.86 mV from code 31
+to 32, so codes 0 to 63 span at least 79 mV over the corners and crossings (`make crossings`,
+doc/crossings.rst). The transfer is (2c - 63) units for code c, so no code is balanced. While
+SEL_REF is high one extra unit adds 0.36 to 0.49 of the step from code 31 to 32, so on nominal
+devices the search leaves the trip point within 1.15 mV of REF.
 
 ### Power-up
 
 The rail clamp holds on through an HBM decay, so a supply ramp faster than about 1 us turns it on
-(240 to 470 mA peak during a 1 us ramp). Ramp VDD in 20 us or more: the clamp then draws a few uA
-at most of the corners, but up to 340 uA during the ramp with fast transistors at 85 C, 1.08 V and
-high-resistance passives. Calibrate only after VDD has settled (`benches/blocks/clamp_powerup.sp`,
-figures from `make crossings` in doc/crossings.rst).
+(240 to 470 mA peak during a 1 us ramp, on the schematic of the clamp). Ramp VDD in 20 us or more:
+the clamp then draws a few uA at most of the corners, but up to 340 uA during the ramp with fast
+transistors at 85 C, 1.08 V and high-resistance passives. Calibrate only after VDD has settled
+(`benches/blocks/clamp_powerup.sp`, figures from `make crossings` in doc/crossings.rst).
 
 ## Files
 
@@ -133,9 +179,12 @@ figures from `make crossings` in doc/crossings.rst).
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | whole-circuit benches of the sign-off, and block benches under `benches/blocks/` |
 | tools/device_tables.py | gm/ID and delay tables swept in ngspice for sizing (`make tables`) |
-| signoff/ | sign-off configuration, the locked limits and the list of open items |
+| layout/core.py | gdstk script that draws the four core cells (`make gds`, into `build/gds/`) |
+| tools/gen_trim_dac.py | types out `cells/trim_dac.spice` |
+| tools/plot_core.py | KLayout script for `doc/plots/core.png` (`make plots`) |
+| signoff/ | sign-off configurations, the locked limits and the list of open items |
 | tests/ | the project's own tests and planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, crossings, and the plot of the drawn core |
 
 ## References
 
