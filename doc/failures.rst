@@ -147,7 +147,9 @@ The core's margin bench lost its devices on the extracted core
    instances XM3, XU5_0 and XU4_0. Extraction renames every device, so with the drawn cells under
    ``make crossings`` ngspice found no such device and the bench stopped at every corner. The bench
    now biases replicas of a tail finger and a DAC unit from NBIAS, with each drain set to the node
-   of the device that it copies, and reads their saturation voltage. On the schematic at typical
+   of the device that it copies, and reads their saturation voltage. Its first version read the
+   node voltages after the replicas' operating point, when ngspice had replaced the vectors with a
+   new plot, so the bench keeps them as variables across it. On the schematic at typical
    and REF 0.65 V the replicas give the same margins as the instances to within 1 uV (tail 0.164 V,
    units 0.207 and 0.197 V).
 

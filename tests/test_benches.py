@@ -171,6 +171,19 @@ def main():
     code, figures = run("core_delay_stuck", "blocks/core_delay", stuck=1)
     expect("core delay stuck fails", code != 0 and "delay_ns" not in figures, f"exit {code}")
 
+    # core transfer: the step, the offset and the half step of a known transfer
+    # The stand-in switches between two points of the 0.2 mV sweep, so a single trip point is good
+    # to one sweep step.
+    print("core transfer, offset +12 mV, step 1.5 mV, then an output stuck low")
+    code, figures = run("core_transfer_known", "blocks/core_transfer", offset=0.012, step=0.0015)
+    expect("core transfer runs", code == 0, f"exit {code}")
+    expect("core transfer step", near(figures.get("step_mv"), 1.5, 0.01), figures.get("step_mv"))
+    expect("core transfer middle step", near(figures.get("step_mid_mv"), 1.5, 0.2), figures.get("step_mid_mv"))
+    expect("core transfer offset", near(figures.get("offset_mv"), 12.0, 0.05), figures.get("offset_mv"))
+    expect("core transfer half step", near(figures.get("half_step_mv"), 0.75, 0.2), figures.get("half_step_mv"))
+    code, figures = run("core_transfer_stuck", "blocks/core_transfer", stuck=1)
+    expect("core transfer stuck fails", code != 0 and "step_mv" not in figures, f"exit {code}")
+
     # secondary leakage: 1.2 V across 10 Mohm is 120 nA, at either pad state
     print("secondary leakage, 10 Mohm with the pad high, then 8 Mohm with the pad low")
     code, figures = run("secondary_high", "blocks/secondary", rhigh="10meg", rlow="1e12")

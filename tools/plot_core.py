@@ -19,8 +19,7 @@ x = 0.0
 for name in CELLS:
     path = os.path.join(folder, f"{name}.gds")
     if not os.path.exists(path):
-        print(f"plot_core: skipping {name}, no {path}")
-        continue
+        raise RuntimeError(f"plot_core: no {path}; run make gds first")
     source = pya.Layout()
     source.read(path)
     cell = layout.create_cell(name)

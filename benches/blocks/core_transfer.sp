@@ -43,7 +43,12 @@ foreach c 0 31 32 63
   alterparam code=$c
   reset
   dc vin -0.15 0.15 0.0002
+  let trip = -1
   meas dc trip when v(out)=v(mid) rise=1
+  if trip = -1
+    echo "ERROR: no trip point at code $c"
+    quit 1
+  end
   let trip_mv = trip*1000
   set trip{$c} = "$&trip_mv"
   echo "trip_code{$c}_mv = $&trip_mv"
@@ -54,7 +59,12 @@ alterparam code=32
 alterparam half=1
 reset
 dc vin -0.15 0.15 0.0002
+let trip = -1
 meas dc trip when v(out)=v(mid) rise=1
+if trip = -1
+  echo "ERROR: no trip point with the half-step unit"
+  quit 1
+end
 let trip_half_mv = trip*1000
 echo "trip_code32_half_mv = $&trip_half_mv"
 

@@ -2,8 +2,14 @@
 .param vlo=0.65 vhi=0.75 tstep=5n
 .param vlo_below={vlo-0.02} vlo_above={vlo+0.02} vhi_below={vhi-0.02} vhi_above={vhi+0.02}
 
-* Each mux instance carries the well junctions (xj_ lines) that cotter_guard.spice adds at the top
-* level, because extraction gives none.
+* mux with the well junctions that cotter_guard.spice adds at the top level, because extraction
+* gives none
+.subckt mux_wells PADP REF SEL_REF INP VDD VSS
+xmux PADP REF SEL_REF INP VDD VSS input_mux
+xj_padp PADP VSS cparasitic c=15f
+xj_ref REF VSS cparasitic c=15f
+xj_inp INP VSS cparasitic c=20f
+.ends mux_wells
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -24,38 +30,28 @@ vpadhi padhi_s 0 {vdd}
 * REF 0.75 V selected, INP starting from VSS and from VDD
 rr1 refhi_s r1 50
 xw_r1 r1 vss cparasitic c=20f
-xm1 padlo r1 sel_up inp1 vdd vss input_mux
-xj_inp1 inp1 vss cparasitic c=20f
-xj_r1 r1 vss cparasitic c=15f
+xm1 padlo r1 sel_up inp1 vdd vss mux_wells
 xg1 inp1 vss cparasitic c=10f
 xw1 inp1 vss cparasitic c=8f
 
 rr2 refhi_s r2 50
 rp2 padhi_s p2 300
 xw_r2 r2 vss cparasitic c=20f
-xm2 p2 r2 sel_up inp2 vdd vss input_mux
-xj_inp2 inp2 vss cparasitic c=20f
-xj_r2 r2 vss cparasitic c=15f
-xj_p2 p2 vss cparasitic c=15f
+xm2 p2 r2 sel_up inp2 vdd vss mux_wells
 xg2 inp2 vss cparasitic c=10f
 xw2 inp2 vss cparasitic c=8f
 
 * REF 0.65 V selected, INP starting from VSS and from VDD
 rr3 reflo_s r3 50
 xw_r3 r3 vss cparasitic c=20f
-xm3 padlo r3 sel_up inp3 vdd vss input_mux
-xj_inp3 inp3 vss cparasitic c=20f
-xj_r3 r3 vss cparasitic c=15f
+xm3 padlo r3 sel_up inp3 vdd vss mux_wells
 xg3 inp3 vss cparasitic c=10f
 xw3 inp3 vss cparasitic c=8f
 
 rr4 reflo_s r4 50
 rp4 padhi_s p4 300
 xw_r4 r4 vss cparasitic c=20f
-xm4 p4 r4 sel_up inp4 vdd vss input_mux
-xj_inp4 inp4 vss cparasitic c=20f
-xj_r4 r4 vss cparasitic c=15f
-xj_p4 p4 vss cparasitic c=15f
+xm4 p4 r4 sel_up inp4 vdd vss mux_wells
 xg4 inp4 vss cparasitic c=10f
 xw4 inp4 vss cparasitic c=8f
 
@@ -67,33 +63,25 @@ vpad8 pad8_s 0 pwl(0 {vdd} {tstep} {vdd} {tstep+50p} {vlo})
 
 rp5 pad5_s p5 300
 xw_p5 p5 vss cparasitic c=15f
-xm5 p5 reflo_s sel_lo inp5 vdd vss input_mux
-xj_inp5 inp5 vss cparasitic c=20f
-xj_p5 p5 vss cparasitic c=15f
+xm5 p5 reflo_s sel_lo inp5 vdd vss mux_wells
 xg5 inp5 vss cparasitic c=10f
 xw5 inp5 vss cparasitic c=8f
 
 rp6 pad6_s p6 300
 xw_p6 p6 vss cparasitic c=15f
-xm6 p6 refhi_s sel_lo inp6 vdd vss input_mux
-xj_inp6 inp6 vss cparasitic c=20f
-xj_p6 p6 vss cparasitic c=15f
+xm6 p6 refhi_s sel_lo inp6 vdd vss mux_wells
 xg6 inp6 vss cparasitic c=10f
 xw6 inp6 vss cparasitic c=8f
 
 rp11 pad7_s p11 300
 xw_p11 p11 vss cparasitic c=15f
-xm11 p11 reflo_s sel_lo inp11 vdd vss input_mux
-xj_inp11 inp11 vss cparasitic c=20f
-xj_p11 p11 vss cparasitic c=15f
+xm11 p11 reflo_s sel_lo inp11 vdd vss mux_wells
 xg11 inp11 vss cparasitic c=10f
 xw11 inp11 vss cparasitic c=8f
 
 rp12 pad8_s p12 300
 xw_p12 p12 vss cparasitic c=15f
-xm12 p12 refhi_s sel_lo inp12 vdd vss input_mux
-xj_inp12 inp12 vss cparasitic c=20f
-xj_p12 p12 vss cparasitic c=15f
+xm12 p12 refhi_s sel_lo inp12 vdd vss mux_wells
 xg12 inp12 vss cparasitic c=10f
 xw12 inp12 vss cparasitic c=8f
 
@@ -103,17 +91,13 @@ vpad10 pad10_s 0 pwl(0 {vlo_below} {tstep} {vlo_below} {tstep+50p} {vlo_above})
 
 rp13 pad9_s p13 300
 xw_p13 p13 vss cparasitic c=15f
-xm13 p13 reflo_s sel_lo inp13 vdd vss input_mux
-xj_inp13 inp13 vss cparasitic c=20f
-xj_p13 p13 vss cparasitic c=15f
+xm13 p13 reflo_s sel_lo inp13 vdd vss mux_wells
 xg13 inp13 vss cparasitic c=10f
 xw13 inp13 vss cparasitic c=8f
 
 rp14 pad10_s p14 300
 xw_p14 p14 vss cparasitic c=15f
-xm14 p14 refhi_s sel_lo inp14 vdd vss input_mux
-xj_inp14 inp14 vss cparasitic c=20f
-xj_p14 p14 vss cparasitic c=15f
+xm14 p14 refhi_s sel_lo inp14 vdd vss mux_wells
 xg14 inp14 vss cparasitic c=10f
 xw14 inp14 vss cparasitic c=8f
 
@@ -137,38 +121,26 @@ vref ref_s 0 {vref}
 rp7 over_s p7 10
 rr7 ref_s r7a 1k
 va7 r7a r7 0
-xm7 p7 r7 sel_lo inp7 vdd vss input_mux
-xj_inp7 inp7 vss cparasitic c=20f
-xj_r7 r7 vss cparasitic c=15f
-xj_p7 p7 vss cparasitic c=15f
+xm7 p7 r7 sel_lo inp7 vdd vss mux_wells
 xg7 inp7 vss cparasitic c=10f
 
 rp8 under_s p8 10
 rr8 ref_s r8a 1k
 va8 r8a r8 0
-xm8 p8 r8 sel_lo inp8 vdd vss input_mux
-xj_inp8 inp8 vss cparasitic c=20f
-xj_r8 r8 vss cparasitic c=15f
-xj_p8 p8 vss cparasitic c=15f
+xm8 p8 r8 sel_lo inp8 vdd vss mux_wells
 xg8 inp8 vss cparasitic c=10f
 
 * with REF selected, current into INP returns through the on branch and the ammeter
 rp9 over_s p9 10
 rr9 ref_s r9a 1k
 va9 r9a r9 0
-xm9 p9 r9 sel_hi inp9 vdd vss input_mux
-xj_inp9 inp9 vss cparasitic c=20f
-xj_r9 r9 vss cparasitic c=15f
-xj_p9 p9 vss cparasitic c=15f
+xm9 p9 r9 sel_hi inp9 vdd vss mux_wells
 xg9 inp9 vss cparasitic c=10f
 
 rp10 under_s p10 10
 rr10 ref_s r10a 1k
 va10 r10a r10 0
-xm10 p10 r10 sel_hi inp10 vdd vss input_mux
-xj_inp10 inp10 vss cparasitic c=20f
-xj_r10 r10 vss cparasitic c=15f
-xj_p10 p10 vss cparasitic c=15f
+xm10 p10 r10 sel_hi inp10 vdd vss mux_wells
 xg10 inp10 vss cparasitic c=10f
 
 .options method=gear reltol=1e-4

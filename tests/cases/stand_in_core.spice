@@ -9,6 +9,8 @@ bcode CODE VSS v = (v(T0)>0.6) + 2*(v(T1)>0.6) + 4*(v(T2)>0.6) + 8*(v(T3)>0.6)
 bshift TRIMP VSS v = offset - step*(v(CODE) - 31.5) + (v(HALF)>0.6 ? step/2 : 0)
 bcodeout TRIMN VSS v = 0.01*v(CODE)
 rbias NBIAS VSS 1e9
+vg5 G5 VSS 0.3
+vg4 G4 VSS 0.3
 .ends trim_dac
 
 * The comparator rises when INP - INM passes the shift on TRIMP, after known edge delays, and one
@@ -25,6 +27,7 @@ aslow decide_d slow_d slow_edges
 adrive [fast_d slow_d] [FAST SLOW] drive_out
 .model drive_out dac_bridge out_low=0 out_high=1.2 t_rise=10p t_fall=10p
 bout OUT VSS v = abs(v(TRIMN) - 0.01*slow_code) < 0.004 ? v(SLOW) : v(FAST)
+vtail TAIL VSS 0.3
 .ends comparator
 
 * The secondary stage leaks through a resistor to VSS with the pad high and to VDD with it low.
