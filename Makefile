@@ -8,6 +8,7 @@ CROSSCFG := benches/crossings/cotter_guard_crossings.toml
 CROSSING := ss_cold_high_bcs,ss_cold_low_bcs,ss_hot_low_wcs,ff_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
 BENCHES := calibrate function delay overshoot leakage supply hbm
 COSIM   := build/cotter_cal_cosim.so
+MODEL   := build/receiver.osdi
 TABLES  := build/tables/.done
 
 export PDK := ihp-sg13g2
@@ -15,7 +16,7 @@ PDK_ROOT ?= /opt/pdk
 
 .PHONY: all demo check test tables logic gds plots signoff crossings cal_pad_above_vdd clean $(BENCHES)
 
-all: $(COSIM) $(TABLES)
+all: $(COSIM) $(MODEL) $(TABLES)
 
 # build the logic for d_cosim
 $(COSIM): rtl/cotter_cal_cosim.v rtl/cotter_cal.sv
@@ -25,6 +26,11 @@ $(COSIM): rtl/cotter_cal_cosim.v rtl/cotter_cal.sv
 	test -f $@
 
 logic: $(COSIM)
+
+# compile the receiver model
+$(MODEL): model/receiver.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # sweep the sizing tables
 $(TABLES): tools/device_tables.py
