@@ -52,6 +52,7 @@ test: $(COSIM)
 	python3 tests/test_device_tables.py
 	bash tests/test_cotter_cal.sh
 	python3 tests/test_benches.py
+	python3 tests/test_model_bench.py
 
 demo: $(COSIM) gds
 	signoff sim $(CONFIG) calibrate --corner typical --samples 0 --at vref=0.70 > build/demo.log 2>&1 \
