@@ -161,8 +161,8 @@ def worst_error(model, transistors):
     return model[code] - transistors[code], code
 
 
-def transistor_transfer(folder, vdd, vref):
-    """Trip point of the transistor receiver at every code, with its balance voltages, gain and pole."""
+def transistor_transfer(folder, vdd, vref, codes):
+    """Trip point of the transistor receiver at the codes, with its balance voltages, gain and pole."""
     body = [
         f"vsup VDD 0 {vdd}",
         f"vref REFS 0 {vref}",
@@ -180,8 +180,8 @@ def transistor_transfer(folder, vdd, vref):
     ]
     control = ["save v(out) v(mid) v(trimp) v(trimn) i(vin)", "set found = 0"]
 
-    # sweep every code from the last trip point, a typical step lower
-    for code in CODES:
+    # sweep each code from the last trip point, a typical step lower
+    for code in codes:
         control += code_sources(code, vdd)
         extra = [("trimp_v", "v(trimp)"), ("trimn_v", "v(trimn)")] if code == 32 else []
         control += trip_search(f"transistor_trip_{code}", "vin", "$found - 0.0014", extra)
@@ -205,7 +205,7 @@ def transistor_transfer(folder, vdd, vref):
         "echo \"stage_swing_v = $&swing\"",
     ]
     figures = run_deck(folder, "transistors", deck("receiver transfer on transistors", body, control))
-    trips = need(figures, [f"transistor_trip_{code}" for code in CODES])
+    trips = need(figures, [f"transistor_trip_{code}" for code in codes])
     return trips, figures
 
 
@@ -233,9 +233,9 @@ def block_parameters(folder, vdd, vref, trimp_v, trimn_v):
         "rmida VDD MID 100k",
         "rmidb MID 0 100k",
 
-        # mux with both sides held 1 mV apart
+        # mux with its pad side 1 mV above INP and its REF side 1 mV below
         f"vmp MPADP 0 {vref + 0.001}",
-        f"vmr MREF 0 {vref + 0.001}",
+        f"vmr MREF 0 {vref - 0.001}",
         f"vmi MINP 0 {vref}",
         "vms MSEL 0 0",
         "xmux MPADP MREF MSEL MINP VDD 0 input_mux",
@@ -305,7 +305,31 @@ def model_transfer(folder, vdd, vref, parameters, osdi):
     return need(figures, [f"model_trip_{code}" for code in CODES])
 
 
+def measure_parameters(folder, vdd, vref, codes):
+    """Transistor trip points at the codes, and the model's parameters from the blocks."""
+    transistors, figures = transistor_transfer(folder, vdd, vref, codes)
+    trimp_v, trimn_v, gain, pole, input_c, swing = need(
+        figures, ["trimp_v", "trimn_v", "stage_gain", "stage_pole_hz", "input_c_f", "stage_swing_v"])
+    parameters = block_parameters(folder, vdd, vref, trimp_v, trimn_v)
+    parameters.update(gain=gain, f_pole=pole, c_inp=input_c, v_swing=swing)
+    return transistors, parameters
+
+
+def print_parameters(parameters):
+    """The model's parameters as figures in the units of the datasheet."""
+    scales = {"v_offset": ("offset_mv", 1e3), "v_span": ("span_mv", 1e3), "curve2": ("curve2", 1),
+              "curve3": ("curve3", 1), "i_scale": ("i_dac_ua", 1e6), "i_half": ("i_half_ua", 1e6),
+              "gain": ("stage_gain", 1), "f_pole": ("stage_pole_mhz", 1e-6), "v_swing": ("stage_swing_v", 1),
+              "c_inp": ("input_c_ff", 1e15), "r_pad_on": ("r_pad_on_ohm", 1), "r_ref_on": ("r_ref_on_ohm", 1),
+              **{f"i_bit{bit}": (f"i_bit{bit}_ua", 1e6) for bit in range(6)}}
+    for name, (figure, scale) in scales.items():
+        print(f"{figure} = {parameters[name] * scale:.6g}")
+
+
 def main():
+    only_parameters = sys.argv[1:] == ["--parameters"]
+    if sys.argv[1:] and not only_parameters:
+        sys.exit("usage: model.py [--parameters]")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
@@ -315,15 +339,16 @@ def main():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech/ngspice/.spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
 
-    # measure the transistors
-    print("model: transistor transfer at 64 codes", file=sys.stderr)
-    transistors, figures = transistor_transfer(folder, vdd, vref)
-    trimp_v, trimn_v, gain, pole, input_c, swing = need(
-        figures, ["trimp_v", "trimn_v", "stage_gain", "stage_pole_hz", "input_c_f", "stage_swing_v"])
+    # measure the blocks alone, for a mismatch sample's parameters
+    if only_parameters:
+        print("model: block parameters", file=sys.stderr)
+        _, parameters = measure_parameters(folder, vdd, vref, [32])
+        print_parameters(parameters)
+        return
 
-    print("model: block parameters", file=sys.stderr)
-    parameters = block_parameters(folder, vdd, vref, trimp_v, trimn_v)
-    parameters.update(gain=gain, f_pole=pole, c_inp=input_c, v_swing=swing)
+    # measure the transistors
+    print("model: transistor transfer at 64 codes and block parameters", file=sys.stderr)
+    transistors, parameters = measure_parameters(folder, vdd, vref, list(CODES))
 
     # run the model and compare
     print("model: model transfer at 64 codes", file=sys.stderr)
@@ -340,14 +365,7 @@ def main():
     print(f"min_step_mv = {smallest * 1e3:.5g}")
     print(f"mean_step_mv = {mean * 1e3:.5g}")
     print(f"step_ratio = {smallest / mean:.5g}")
-    print(f"offset_mv = {parameters['v_offset'] * 1e3:.5g}")
-    print(f"span_mv = {parameters['v_span'] * 1e3:.5g}")
-    print(f"curve2 = {parameters['curve2']:.5g}")
-    print(f"curve3 = {parameters['curve3']:.5g}")
-    print(f"i_dac_ua = {parameters['i_scale'] * 1e6:.5g}")
-    print(f"i_half_ua = {parameters['i_half'] * 1e6:.5g}")
-    print(f"stage_gain = {gain:.5g}")
-    print(f"stage_pole_mhz = {pole / 1e6:.5g}")
+    print_parameters(parameters)
 
 
 if __name__ == "__main__":
