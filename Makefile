@@ -14,7 +14,7 @@ TABLES  := build/tables/.done
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all demo check test tables logic gds plots signoff crossings cal_pad_above_vdd clean $(BENCHES)
+.PHONY: all demo check test tables logic gds plots flow signoff crossings cal_pad_above_vdd clean $(BENCHES)
 
 all: $(COSIM) $(MODEL) $(TABLES)
 
@@ -43,6 +43,10 @@ tables: $(TABLES)
 gds:
 	python3 layout/core.py build/gds
 
+# place and route the calibration logic
+flow:
+	bash flow/cotter_cal.sh
+
 # picture of the drawn core for the README
 plots: gds
 	mkdir -p doc/plots
@@ -53,6 +57,7 @@ test: $(COSIM)
 	bash tests/test_cotter_cal.sh
 	python3 tests/test_benches.py
 	python3 tests/test_model_bench.py
+	python3 tests/test_flow_figures.py
 
 demo: $(COSIM) gds
 	signoff sim $(CONFIG) calibrate --corner typical --samples 0 --at vref=0.70 > build/demo.log 2>&1 \

@@ -178,3 +178,13 @@ Edges from a rail were slower than the delay bench's steps
    calibrated code meets the delay rows with those edges (4.71 ns at slow_cold and REF 0.65 V),
    but the comparator and DAC alone at codes 16 to 63 take 4.8 to 6.35 ns there. That case is open
    in signoff/pending as comparator_rail_recovery, and no circuit fix has been tried yet.
+
+Calibration logic flow
+----------------------
+
+The finish report gave no slack for each corner
+   With both Liberty corners loaded, the flow's finish metrics and ``6_finish.rpt`` give one worst
+   setup and one worst hold path over both corners, and ``report_worst_slack -corner`` stopped the
+   first corner report with STA-0562, because this OpenROAD names its corners scenes. The hook
+   ``flow/final_corners.tcl`` now writes each corner's worst max and min path with
+   ``report_checks -scenes``, and ``flow/flow_figures.py`` stops when a corner has no path.

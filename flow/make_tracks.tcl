@@ -1,0 +1,12 @@
+# routing tracks on the cells' grid
+
+# use the technology LEF's own pitches
+# The platform's script swaps them. The LEF gives 0.42 um on the horizontal layers, nine tracks to
+# a 3.78 um row, and 0.48 um on the vertical ones, the width of a site.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+
+# keep the platform's top metal tracks
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
