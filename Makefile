@@ -55,6 +55,7 @@ plots: gds
 test: $(COSIM)
 	python3 tests/test_device_tables.py
 	bash tests/test_cotter_cal.sh
+	python3 tests/test_logic_bench.py
 	python3 tests/test_benches.py
 	python3 tests/test_model_bench.py
 	python3 tests/test_flow_figures.py
