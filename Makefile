@@ -5,6 +5,7 @@ CORE    := signoff/cotter_core.toml
 CORNER  ?= typical
 CORNERS := typical slow_cold fast_hot
 CROSSCFG := benches/crossings/cotter_guard_crossings.toml
+YIELDCFG := benches/yield/cotter_guard_yield.toml
 CROSSING := ss_cold_high_bcs,ss_cold_low_bcs,ss_hot_low_wcs,ff_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
 BENCHES := calibrate function delay overshoot leakage supply hbm
 COSIM   := build/cotter_cal_cosim.so
@@ -14,7 +15,7 @@ TABLES  := build/tables/.done
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all demo check test tables logic gds plots flow signoff crossings cal_pad_above_vdd clean $(BENCHES)
+.PHONY: all demo check test tables logic gds plots flow signoff crossings cal_pad_above_vdd yield clean $(BENCHES)
 
 all: $(COSIM) $(MODEL) $(TABLES)
 
@@ -101,6 +102,16 @@ crossings: $(COSIM) gds
 	signoff sim $(CROSSCFG) calibrate delay --corner $(CROSSING) --at vref=0.65,0.75 --samples 0 \
 		> build/crossings/whole.log 2>&1 || { cat build/crossings/whole.log; exit 1; }
 	grep -h -E '^(row|core_|input_mux|clamp_|calibrate|delay)' build/crossings/core.log build/crossings/blocks.log build/crossings/whole.log
+
+# model parameters over mismatch, then 10,000 calibrations of the model at each corner (outside CI)
+yield: $(MODEL) gds
+	mkdir -p build/yield doc/records
+	signoff sim $(YIELDCFG) model_parameters --corner typical,slow_cold,fast_hot --samples 0 \
+		--out build/yield/nominal > build/yield/nominal.log 2>&1 || { cat build/yield/nominal.log; exit 1; }
+	signoff sim $(YIELDCFG) model_parameters --corner typical --samples 48 \
+		--out build/yield/mismatch > build/yield/mismatch.log 2>&1 || { cat build/yield/mismatch.log; exit 1; }
+	python3 tools/calibration_yield.py --nominal build/yield/nominal --mismatch build/yield/mismatch \
+		--samples 10000 --seed 1 --out build/yield/runs --record doc/records/calibration_yield.json
 
 clean:
 	rm -rf build
