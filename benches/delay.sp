@@ -1,8 +1,9 @@
-* cotter-guard pad to output delay at 20 mV overdrive
+* cotter-guard pad to output delay past the trip point
 
 .include ../cells/cotter_guard.spice
 .include harness.inc
 
+.param overdrive=0.020
 .param vpad_low={vref - 0.010}
 .param vpad_high={vref + 0.010}
 
@@ -21,6 +22,9 @@ rrst rst_src RST_N 50
 vpad pad_src 0 pwl(0 {vpad_low} 1.8u {vpad_low} 2.8u {vpad_high})
 rpad pad_src PAD 50
 
+* overdrive, read back in the control section
+vod OD 0 {overdrive}
+
 xdut PAD REF OUT SEL_REF T0 T1 T2 T3 T4 T5 VDD 0 cotter_guard
 xlogic CLK RST_N OUT SEL_REF T0 T1 T2 T3 T4 T5 DONE VDD 0 harness
 
@@ -28,7 +32,7 @@ xlogic CLK RST_N OUT SEL_REF T0 T1 T2 T3 T4 T5 DONE VDD 0 harness
 
 .control
 set num_threads=1
-save v(VDD) v(ref_src) v(PAD) v(OUT) v(DONE) v(xlogic.CMP_A)
+save v(VDD) v(ref_src) v(PAD) v(OUT) v(DONE) v(xlogic.CMP_A) v(OD)
 stop when time=2.85u
 tran 0.1n 3.6u 0 0.1n
 
@@ -43,10 +47,11 @@ if t_trip < 0
   quit 1
 end
 meas tran trip find v(PAD) at=t_trip
+meas tran overdrive find v(OD) at=10n
 
-* step 20 mV past the trip point each way, then come from each rail to 20 mV past it
-let low = trip - 0.020
-let high = trip + 0.020
+* step the overdrive past the trip point each way, then come from each rail to it
+let low = trip - overdrive
+let high = trip + overdrive
 let start = vref_level - 0.010
 let stop = vref_level + 0.010
 alter @vpad[pwl] = [ 0 $&start 1.8e-6 $&start 2.8e-6 $&stop 2.85e-6 $&stop 2.851e-6 $&low 3.0e-6 $&low 3.001e-6 $&high 3.1e-6 $&high 3.101e-6 $&low 3.2e-6 $&low 3.201e-6 $&vdd_level 3.3e-6 $&vdd_level 3.301e-6 $&low 3.4e-6 $&low 3.401e-6 0 3.5e-6 0 3.501e-6 $&high 3.6e-6 $&high ]

@@ -54,6 +54,13 @@ let nd_peak_a = vecmax(abs(i(lnd_zap)))
 let ns_pad_v = vecmax(abs(v(pad_ns) - v(vss_ns)))
 let nd_pad_v = vecmax(abs(v(pad_nd) - v(vss_nd)))
 
+* keep the waveforms from VSS for the datasheet
+let ns_pad = v(pad_ns) - v(vss_ns)
+let ns_gate = v(xdut_ns.inp) - v(vss_ns)
+let nd_pad = v(pad_nd) - v(vss_nd)
+let nd_gate = v(xdut_nd.inp) - v(vss_nd)
+wrdata hbm.dat ns_pad ns_gate nd_pad nd_gate
+
 print ns_gate_v
 print nd_gate_v
 print nd_rail_v

@@ -5,9 +5,11 @@
 vsupply VDD 0 {vdd}
 vground VSS 0 0
 
-* reference through 1 kohm
+* reference through 1 kohm, with the user's decoupling (1 aF, so none, unless a run sets it)
+.param ref_decap=1e-18
 vreference refsrc 0 {vref}
 rreference refsrc REF 1k
+cdecouple REF 0 {ref_decap}
 
 * pad 1 V past each rail through 50 ohm, 1 ns edges
 vpad padsrc 0 pwl(0 0 10n 0 11n {vdd+1} 60n {vdd+1} 61n 0 80n 0 81n -1 130n -1 131n 0 150n 0)
@@ -47,6 +49,9 @@ let ref_shift_mv = 1000 * vecmax(ref_error)
 meas tran ref_hold_high max ref_error from=30n to=60n
 meas tran ref_hold_low max ref_error from=100n to=130n
 let ref_hold_mv = 1000 * max(ref_hold_high, ref_hold_low)
+
+* keep the waveforms for the datasheet
+wrdata overshoot.dat v(pad) v(xdut.padp) v(xdut.inp) v(vdd) v(ref)
 
 print above_vdd_v
 print below_vss_v

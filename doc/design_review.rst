@@ -7,8 +7,9 @@ limits and working concrete cases through them by hand. A second review of the p
 and of the plan for the drawn core; figures named "extracted" come from the runs with the four core
 cells drawn by ``layout/core.py`` and extracted by signoff. Findings 18 to 22 come from a fresh
 review of the bias and switch scheme of the comparator and trim DAC, worked at slow_cold, fast_hot
-and the crossings with REF 0.65 and 0.75 V. Each finding below names the failing case, its severity, the fix that is now in
-the design, and the test or run that covers it.
+and the crossings with REF 0.65 and 0.75 V. Finding 23 comes from the review of the plan for the
+Verilog-A model and its planted fault. Each finding below names the failing case, its severity, the
+fix that is now in the design, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +66,9 @@ the design, and the test or run that covers it.
        half a step.
      - minor
      - The transfer is written as (2c - 63) units in the reports and the model.
-     - ``model_agreement``, with the Verilog-A model, not built yet (listed in signoff/pending).
+     - ``model_agreement`` in ``signoff run signoff/cotter_guard.toml``: the model's trip point
+       within 0.17, 0.06 and 0.31 mV of the extracted transistors at every one of the 64 codes at
+       typical, slow_cold and fast_hot, with the half unit a parameter of its own.
    * - 7
      - The trim range was given at the typical step, only +-31.5 mV at a 1.0 mV step.
      - minor
@@ -94,7 +97,10 @@ the design, and the test or run that covers it.
      - serious
      - The model gets separate bit weights and an offset with spreads from transistor mismatch runs,
        and a make target calibrates a long fixed-seed set.
-     - Not built yet; listed in signoff/pending.
+     - ``make yield``: 10,000 fixed-seed calibrations of the compiled model at each corner, with
+       the offset sigma (3.55 mV) and the unit and common sigmas of the DAC (6.24% and 1.38%) from 48
+       mismatch runs of the blocks at typical. Every sample passes; the worst, 2.36 and 2.72 mV at
+       typical and slow_cold, end at code 31 beside the 31 to 32 step (doc/datasheet.rst).
    * - 11
      - Slow transistors with low-resistance passives at -40 C and 1.32 V give the highest bias
        current while REF may be 0.65 V, where the tail has least headroom. No locked corner or listed
@@ -138,7 +144,8 @@ the design, and the test or run that covers it.
      - None for one pad, where the kick lasts a fraction of a nanosecond and REF holds within
        0.005 mV after it. The datasheet gives the kick per edge and the decoupling for shared use.
      - ``overshoot.ref_shift_mv`` with the core extracted: 92 to 121 mV over the three corners at
-       1.08 and 1.32 V. The datasheet is not built yet (listed in signoff/pending).
+       1.08 and 1.32 V. ``make datasheet`` runs the overshoot bench with 1, 10 and 100 pF on REF:
+       100 pF holds the kick under 0.36 mV at every corner, which the datasheet gives a pad.
    * - 15
      - The mux's pad-branch n-well sits on PADP, which goes about 0.54 V below VSS at slow_cold in
        an undershoot, so that well injects into the substrate beside the receiver.
@@ -213,3 +220,15 @@ the design, and the test or run that covers it.
      - The comments, typed out by ``tools/gen_trim_dac.py``, and the two notes now give the
        figures of the review's runs.
      - Reading; no run.
+   * - 23
+     - The planted fault that must move a model figure (one unit left out of bit 4) can fail no
+       row: the model's bit currents are measured on the same faulted netlist, so model_agreement
+       does not move, and even ideal weights would differ by half a step, under 2 mV.
+     - serious
+     - The model bench also prints the smallest and mean step of the transistors' transfer, and
+       the project's row dac_min_step holds the smallest step at half the mean or more at every
+       corner, since a SAR search needs a monotonic DAC. model_agreement is unchanged.
+     - The fault ``tests/faults/dac_bit4_unit_missing.patch`` in the faults check of ``signoff run
+       signoff/cotter_guard.toml``. With it the model still agrees within 0.17 mV at typical, but
+       the smallest step falls to 0.073 mV against 1.36 mV on average (``signoff sim``, model
+       bench, typical); on the clean design the smallest step is 0.88 to 0.91 of the mean.

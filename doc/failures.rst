@@ -188,3 +188,33 @@ The finish report gave no slack for each corner
    first corner report with STA-0562, because this OpenROAD names its corners scenes. The hook
    ``flow/final_corners.tcl`` now writes each corner's worst max and min path with
    ``report_checks -scenes``, and ``flow/flow_figures.py`` stops when a corner has no path.
+
+Receiver model and its records
+------------------------------
+
+The model's operating point failed
+   The first compiled model stopped every operating point with "timestep too small" and printed
+   nan on OUT. Its output stage divided by V(VDD, VSS), which is zero while ngspice ramps the
+   sources up. The division now takes the supply with a floor of 0.1 V, and the model's trip
+   points agree with the transistors within 0.31 mV (``signoff sim signoff/cotter_guard.toml model``
+   at the three corners).
+
+The first bit-4 fault shorted NBIAS to VSS
+   The planted slip first drew the last bit-4 unit of the upper middle row as a dummy. The dummy
+   sat on the gate bar where the row takes its NBIAS via, so the bar was split there and extraction
+   found NBIAS shorted to the substrate. The patch now leaves out the first bit-4 unit of the row,
+   and the extracted model bench at typical reads a smallest step of 0.073 mV against 1.36 mV on
+   average, with LVS of trim_dac still matching.
+
+Yield decks of 1,000 model instances ran for over 10 minutes
+   The calibration deck of ``tools/calibration_yield.py`` keeps each sample's bisection bounds in
+   control variables and reads each output by name. With 1,000 instances one deck was still
+   running after 10 minutes, while 100 instances took 4 s. The cost grows with the square of the
+   instances, so the decks now hold 100 samples each and six run side by side.
+
+Integrated input noise read 19 mV
+   The first noise deck integrated ngspice's input-referred spectrum from 1 kHz to 10 GHz and
+   printed 19,016 uV. Far above the first stage's pole the input-referred density is the output
+   noise divided by a gain that has fallen away, so the integral is meaningless there. The deck
+   now integrates the output noise at TRIMN over the band and divides it by the first stage's gain
+   at 1 kHz, which gives 183 uV at typical.

@@ -96,6 +96,19 @@ centre, with dummy units at the row ends and a dummy row along the outer edges. 
 at the array's edge beside the comparator, so TRIMP and TRIMN stay short and the bit nets carry the
 length. The mux's pad-branch n-well, which goes below VSS in an undershoot, has rings of its own.
 
+### Model, logic and flow
+
+The Verilog-A model `model/receiver.va` (compiled by OpenVAF) covers the mux as its on-resistance,
+the comparator's balance point with its offset, finite gain and one pole, and the trim DAC as six
+separate bit currents plus the half-step unit. The model bench (`benches/model.py`) measures the
+parameters on the extracted blocks at the same corner, then finds the trip point of the model and
+of the transistors at all 64 codes. The logic bench (`benches/logic.py`) runs `rtl/cotter_cal.sv`
+in d_cosim around the compiled model at 17 offsets across the trim range and 12 release phases,
+and an Icarus test counts unknown outputs after reset. The flow bench (`flow/cotter_cal.sh`) runs
+the stock OpenROAD flow on the logic with sg13g2_stdcell (doc/flow.rst). Their rows are in the
+whole-circuit table above. The datasheet, `doc/datasheet.rst`, has the transfer, the calibration
+yield over 10,000 model samples a corner, and the main curves.
+
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending`, which CI prints.
 
@@ -104,13 +117,17 @@ low supply, and slow transistors against low-resistance passives and fast agains
 outside CI by `make crossings` on the extracted core. It runs the block benches of
 `benches/crossings/cotter_guard_crossings.toml` and the whole-circuit calibrate and delay benches
 at REF 0.65 and 0.75 V. `make cal_pad_above_vdd` calibrates with the pad held 1 V above VDD. Their
-figures are in `doc/crossings.rst`.
+figures are in `doc/crossings.rst`. `make yield` measures the model's parameters over 48 mismatch
+runs of the blocks and calibrates 10,000 samples of the compiled model at each corner, and writes
+`doc/records/calibration_yield.json`. `make datasheet` then runs the benches behind the datasheet's
+curves (`benches/datasheet/cotter_guard_datasheet.toml`) and writes its plots to `doc/plots`.
 
 ## Setting up
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice with d_cosim and
-`vlnggen`, Verilator, Icarus Verilog, Python 3 with gdstk (`python3 -m pip install gdstk`), KLayout
-for `make plots`, and the `signoff` command. `signoff` is the project's sign-off tool and is not part
+`vlnggen`, Verilator, Icarus Verilog, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME` with its
+Yosys and OpenROAD, Python 3 with gdstk (`python3 -m pip install gdstk`), KLayout for `make plots`,
+matplotlib for `make datasheet`, and the `signoff` command. `signoff` is the project's sign-off tool and is not part
 of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that the rows listed in `signoff/pending` are still open.
 
@@ -177,14 +194,18 @@ transistors at 85 C, 1.08 V and high-resistance passives. Calibrate only after V
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `trim_dac.spice` is typed out by `tools/gen_trim_dac.py` |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| benches/ | whole-circuit benches of the sign-off, and block benches under `benches/blocks/` |
+| model/ | Verilog-A model of the mux, comparator and trim DAC |
+| benches/ | whole-circuit benches of the sign-off, the model and logic benches, block benches under `benches/blocks/`, and the configurations of `make crossings`, `make yield` and `make datasheet` |
+| flow/ | OpenROAD flow of the logic, its settings and the reader of its reports |
 | tools/device_tables.py | gm/ID and delay tables swept in ngspice for sizing (`make tables`) |
 | layout/core.py | gdstk script that draws the four core cells (`make gds`, into `build/gds/`) |
 | tools/gen_trim_dac.py | types out `cells/trim_dac.spice` |
 | tools/plot_core.py | KLayout script for `doc/plots/core.png` (`make plots`) |
+| tools/calibration_yield.py | calibrates mismatch samples of the compiled model (`make yield`) |
+| tools/datasheet_plots.py | the datasheet's plots from its runs (`make datasheet`) |
 | signoff/ | sign-off configurations, the locked limits and the list of open items |
 | tests/ | the project's own tests and planted faults |
-| doc/ | design review, design failures, crossings, and the plot of the drawn core |
+| doc/ | datasheet, design review, design failures, crossings, the flow, the yield record and the plots |
 
 ## References
 
