@@ -54,13 +54,14 @@ plots: gds
 	mkdir -p doc/plots
 	klayout -zz -r tools/plot_core.py -rd folder=build/gds -rd out=doc/plots/core.png
 
-test: $(COSIM)
+test: $(COSIM) $(MODEL)
 	python3 tests/test_device_tables.py
 	bash tests/test_cotter_cal.sh
 	python3 tests/test_logic_bench.py
 	python3 tests/test_benches.py
 	python3 tests/test_model_bench.py
 	python3 tests/test_flow_figures.py
+	python3 tests/test_calibration_yield.py
 
 demo: $(COSIM) gds
 	signoff sim $(CONFIG) calibrate --corner typical --samples 0 --at vref=0.70 > build/demo.log 2>&1 \

@@ -176,6 +176,13 @@ def passes(code, error_mv):
     return abs(error_mv) <= LIMIT_MV and 1 <= code <= 62
 
 
+def worst_index(errors):
+    """Index of the error of largest magnitude."""
+    if not errors:
+        raise ValueError("no errors to pick from")
+    return max(range(len(errors)), key=lambda index: abs(errors[index]))
+
+
 def histogram(values, width):
     """Counts in bins of the given width, keyed by each bin's lower edge."""
     counts = {}
@@ -239,7 +246,7 @@ def main():
         errors = [error for _, error in outcomes]
         codes = [code for code, _ in outcomes]
         failed = [index for index, (code, error) in enumerate(outcomes) if not passes(code, error)]
-        worst = max(range(len(outcomes)), key=lambda index: abs(errors[index]))
+        worst = worst_index(errors)
         record["corners"][corner] = {
             "yield_pct": 100.0 * (len(outcomes) - len(failed)) / len(outcomes),
             "failures": [{"sample": index + 1, "code": codes[index], "trip_error_mv": errors[index],
