@@ -21,7 +21,8 @@ and then returns the input to the pad.
 Every figure below names the run that made it. "Extracted" means that esd_secondary, input_mux,
 comparator and trim_dac were simulated from their drawn and extracted layout, with the primary
 devices, the rail clamp and the kit buffer on their schematic. "Model" means the Verilog-A model
-``model/receiver.va`` compiled by OpenVAF. The corners are typical (tt, 1.20 V, 27 C), slow_cold
+``model/receiver.va`` compiled by OpenVAF. "signoff run" means the run of
+``signoff/cotter_guard.toml`` in ``make check``. The corners are typical (tt, 1.20 V, 27 C), slow_cold
 (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives).
 
 Pins
@@ -122,12 +123,148 @@ Rules of use
 Electrical characteristics
 --------------------------
 
-ELECTRICAL_TABLE
+.. list-table:: Electrical characteristics over the three corners; typical is the typical corner at REF 0.70 V
+   :header-rows: 1
+   :widths: 22 26 10 12 10 20
 
-The input-referred noise is an estimate from ``.noise``: ngspice's devices are silent in a
-transient, so the noise of the clocked search is not simulated. It is the output noise of the
-first stage at its trip point (code 32), integrated from 1 kHz to 10 GHz and divided by the first
-stage's gain, and is small beside the 4 mV window.
+   * - Parameter
+     - Conditions
+     - Min
+     - Typical
+     - Max
+     - Run
+   * - Trip point minus REF after calibration
+     - nominal devices, REF 0.65 to 0.75 V
+     - -0.58 mV
+     - 0.41 mV
+     - 0.77 mV
+     - signoff run, calibrate, extracted
+   * - Trip point minus REF after calibration
+     - 8 mismatch samples a corner, REF 0.65 and 0.75 V
+     - -0.69 mV
+     -
+     - 1.32 mV
+     - signoff run, calibrate, extracted
+   * - Trip point minus REF after calibration
+     - 10,000 mismatch samples a corner
+     - -0.90 mV
+     - sigma 0.42 mV
+     - 2.72 mV
+     - make yield, model
+   * - Offset before trim
+     - nominal devices
+     - -15.10 mV
+     - -7.08 mV
+     - -0.36 mV
+     - make yield, block runs, extracted
+   * - Offset before trim, sigma
+     - 48 mismatch samples, typical
+     -
+     - 3.55 mV
+     -
+     - make yield, block runs, extracted
+   * - Trim step, mean over 63 steps
+     -
+     - 1.31 mV
+     - 1.38 mV
+     - 1.57 mV
+     - signoff run, model bench, extracted
+   * - Trim step, smallest
+     -
+     - 1.15 mV
+     - 1.24 mV
+     - 1.43 mV
+     - signoff run, model bench, extracted
+   * - Final trim code
+     - nominal devices and 8 mismatch samples a corner
+     - 19
+     - 26
+     - 36
+     - signoff run, calibrate, extracted
+   * - Calibration time from reset release
+     - 10 MHz clock
+     -
+     - 14 cycles
+     - 15 cycles
+     - signoff run, calibrate and logic benches
+   * - Delay, pad to a kit buffer's output
+     - 20 mV overdrive, worse edge, REF 0.65 to 0.75 V
+     - 2.10 ns
+     - 2.70 ns
+     - 4.71 ns
+     - signoff run, delay, extracted
+   * - Receiver gate above VDD
+     - pad 1 V above VDD through 50 ohm, 1 ns edges, VDD 1.08 and 1.32 V
+     - 0.63 V
+     - 0.68 V
+     - 0.74 V
+     - signoff run, overshoot, extracted
+   * - Receiver gate below VSS
+     - pad 1 V below VSS through 50 ohm, 1 ns edges, VDD 1.08 and 1.32 V
+     - 0.39 V
+     - 0.47 V
+     - 0.54 V
+     - signoff run, overshoot, extracted
+   * - REF kick per pad edge
+     - REF through 1 kohm, no decoupling, VDD 1.08 and 1.32 V
+     - 91.8 mV
+     - 95.6 to 116.5 mV
+     - 121.4 mV
+     - signoff run, overshoot, extracted
+   * - Pad leakage, pad at VDD
+     - 85 C, 1.32 V
+     - 4.2 nA
+     - 35.9 nA
+     - 179.7 nA
+     - signoff run, leakage, extracted
+   * - Pad leakage, pad at VSS
+     - 85 C, 1.32 V
+     - 2.4 nA
+     - 21.3 nA
+     - 96.8 nA
+     - signoff run, leakage, extracted
+   * - Supply current, logic idle
+     - typical, 27 C, pad at VSS or VDD
+     -
+     - 26.8 or 93.2 uA
+     -
+     - signoff run, supply, extracted
+   * - Receiver gate from VSS, 2 kV HBM
+     - NS mode, unpowered
+     - 0.77 V
+     - 0.81 V
+     - 0.85 V
+     - signoff run, hbm, extracted
+   * - Receiver gate from VSS, 2 kV HBM
+     - ND mode, unpowered
+     - 0.75 V
+     - 0.78 V
+     - 0.83 V
+     - signoff run, hbm, extracted
+   * - Input-referred noise, estimate from .noise
+     - at the trip point, code 32, 1 kHz to 10 GHz
+     - 169 uV rms
+     - 183 uV rms
+     - 199 uV rms
+     - make datasheet, noise, extracted
+   * - Input noise density, estimate from .noise
+     - 1 MHz
+     - 24.5 nV/rtHz
+     - 25.4 nV/rtHz
+     - 27.2 nV/rtHz
+     - make datasheet, noise, extracted
+   * - Model trip point against the transistors
+     - worst of 64 codes
+     - 0.06 mV
+     - 0.17 mV
+     - 0.31 mV
+     - signoff run, model bench, extracted and model
+   * - Mux on-resistance, pad branch
+     - INP at REF 0.70 V
+     - 424 ohm
+     - 666 ohm
+     - 1081 ohm
+     - make yield, block runs, extracted
 
 Offset before trim
 ------------------
@@ -136,7 +273,8 @@ The offset before trim is the comparator's balance point with the DAC's (2c - 63
 read from the block runs of the model bench. It is -7.08 mV at typical, -0.36 mV at slow_cold and
 -15.10 mV at fast_hot on nominal devices (``make yield``, nominal runs, extracted). Over 48
 fixed-seed mismatch samples at typical it spreads with a sigma of 3.55 mV (from -17.6 to -2.1 mV).
-The trim range of at least +-37 mV keeps about 8 sigma of it inside codes 1 to 62.
+The nominal codes (22 to 31 over the corners) leave at least 33 mV, about 9 sigma, to the
+nearer of codes 1 and 62.
 
 .. image:: plots/offset.png
 
@@ -230,9 +368,11 @@ the model's operating points, and the trip point is bisected to 1 uV.
      - 13 to 30
 
 No sample failed. The worst samples at typical and slow_cold ended at code 31, beside the step from
-code 31 to 32. On nominal devices the model calibrates to the same code as the transistors with
-the logic at each corner (26, 31 and 22), with trip errors of 0.43, 0.49 and -0.44 mV against 0.41,
-0.68 and -0.58 mV on the extracted transistors (``signoff run``, calibrate bench).
+code 31 to 32. The lowest trip errors are -0.79, -0.70 and -0.90 mV at typical, slow_cold and
+fast_hot. On nominal devices the model calibrates to the same code as the transistors with the
+logic at each corner (26, 31 and 22), with trip errors of 0.43, 0.49 and -0.44 mV (``make yield``,
+nominal sets) against 0.41, 0.68 and -0.58 mV on the extracted transistors (``signoff run``,
+calibrate bench).
 
 .. image:: plots/yield.png
 
@@ -306,10 +446,34 @@ a forward path are simulated.
 Supply and leakage
 ------------------
 
-SUPPLY_TABLE
+.. list-table:: Pad leakage at 85 C and 1.32 V (``signoff run``, leakage, extracted)
+   :header-rows: 1
+
+   * - Process
+     - Pad at VDD
+     - Pad at VSS
+   * - ss
+     - 4.2 nA
+     - 2.4 nA
+   * - tt
+     - 35.9 nA
+     - 21.3 nA
+   * - ff
+     - 179.7 nA
+     - 96.8 nA
+
+The supply current after calibration, with the clock stopped and the pad at VSS, is 26.8 uA at
+typical and 27 C. With the pad at VDD it is 93.2 uA (``signoff run``, supply bench, extracted), against the
+limit of 120 uA.
 
 Noise
 -----
+
+The input-referred noise is an estimate from ``.noise``. ngspice's devices are silent in a
+transient, so the noise of the clocked search is not simulated. The figure is the output noise of
+the first stage at its trip point (code 32), integrated from 1 kHz to 10 GHz and divided by the
+first stage's gain at 1 kHz. At 183 uV rms at typical it is small beside the 4 mV window
+(``make datasheet``, noise bench, extracted).
 
 .. image:: plots/noise.png
 

@@ -243,16 +243,22 @@ def main():
                                                       samples[start:start + CHUNK], vdd, osdi), starts)
             outcomes = [outcome for chunk in chunks for outcome in chunk]
 
+        # calibrate the nominal set as well, for comparison with the transistors
+        nominal_code, nominal_error = run_chunk(folder, f"{corner}_nominal", [nominal[corner]], vdd, osdi)[0]
+
         errors = [error for _, error in outcomes]
         codes = [code for code, _ in outcomes]
         failed = [index for index, (code, error) in enumerate(outcomes) if not passes(code, error)]
         worst = worst_index(errors)
         record["corners"][corner] = {
+            "nominal": {"code": nominal_code, "trip_error_mv": nominal_error},
             "yield_pct": 100.0 * (len(outcomes) - len(failed)) / len(outcomes),
             "failures": [{"sample": index + 1, "code": codes[index], "trip_error_mv": errors[index],
                           "offset_mv": samples[index]["v_offset"] * 1e3} for index in failed],
             "worst": {"sample": worst + 1, "code": codes[worst], "trip_error_mv": errors[worst],
                       "offset_mv": samples[worst]["v_offset"] * 1e3},
+            "trip_error_min_mv": min(errors),
+            "trip_error_max_mv": max(errors),
             "trip_error_mean_mv": statistics.mean(errors),
             "trip_error_sigma_mv": statistics.stdev(errors),
             "code_range": [min(codes), max(codes)],

@@ -141,9 +141,9 @@ def plot_hbm(runs, out, corner):
     figure, axes = plt.subplots(figsize=SIZE)
     us = [t * 1e6 for t in time]
     axes.plot(us, ns_pad, lw=0.9, label="NS, pad")
-    axes.plot(us, ns_gate, lw=0.9, label="NS, receiver gate")
+    axes.plot(us, ns_gate, lw=0.9, label="NS, INP")
     axes.plot(us, nd_pad, lw=0.9, label="ND, pad")
-    axes.plot(us, nd_gate, lw=0.9, label="ND, receiver gate")
+    axes.plot(us, nd_gate, lw=0.9, label="ND, INP")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage from VSS (V)")
     axes.set_title(f"2 kV HBM, {corner}", fontsize=8)

@@ -53,13 +53,14 @@ and REF 0.65 V), against 3.27 ns for the 20 mV steps.
 | pad current with the pad at VDD, 85 C and 1.32 V | at most 300 nA | 179.6762 nA | fast_hot temp=85 vdd=1.32, core extracted | met |
 | magnitude of the pad current with the pad at VSS, 85 C and 1.32 V | at most 300 nA | 96.75935 nA | fast_hot temp=85 vdd=1.32, core extracted | met |
 | VDD current after calibration, pad at either rail, logic idle, from a transient | at most 120 uA | 93.2454 uA | typical, core extracted | met |
-| Verilog-A trip point against the transistors, worst of the 64 trim codes | at most 2 mV | - | - | not built yet (signoff/pending) |
-| failed checks of the self-checking logic bench around the analog model | at most 0 checks | - | - | not built yet (signoff/pending) |
-| outputs still unknown after reset in Icarus | at most 0 outputs | - | - | not built yet (signoff/pending) |
-| worst setup slack of the routed logic, slow Liberty corner, 5% derate | at least 0 ns | - | - | not built yet (signoff/pending) |
-| worst hold slack of the routed logic, fast Liberty corner, 5% derate | at least 0 ns | - | - | not built yet (signoff/pending) |
-| detailed-route violations of the routed logic | at most 0 markers | - | - | not built yet (signoff/pending) |
+| Verilog-A trip point against the transistors, worst of the 64 trim codes | at most 2 mV | 0.3053 mV | fast_hot, core extracted | met |
+| failed checks of the self-checking logic bench around the analog model | at most 0 checks | 0 checks | no analog corner, logic around the model | met |
+| outputs still unknown after reset in Icarus | at most 0 outputs | 0 outputs | no analog corner, logic around the model | met |
+| worst setup slack of the routed logic, slow Liberty corner, 5% derate | at least 0 ns | 78.9614 ns | slow and fast Liberty corners, routed | met |
+| worst hold slack of the routed logic, fast Liberty corner, 5% derate | at least 0 ns | 0.1279 ns | slow and fast Liberty corners, routed | met |
+| detailed-route violations of the routed logic | at most 0 markers | 0 markers | slow and fast Liberty corners, routed | met |
 | pad to buffered output at 20 mV overdrive, worse edge, over the REF range | at most 5 ns | 4.712 ns | slow_cold vref=0.65, core extracted | met |
+| smallest step of the transistors' 64-code transfer over its mean step | at least 0.5 of the mean step | 0.87972 of the mean step | slow_cold, core extracted | met |
 | receiver gate from VSS, 2 kV HBM into the pad, NS mode | at most 1.5 V | 0.8536229 V | slow_cold, core extracted | stretch, met |
 | receiver gate from VSS, 2 kV HBM into the pad, ND mode | at most 1.5 V | 0.828589 V | slow_cold, core extracted | stretch, met |
 
