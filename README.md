@@ -49,7 +49,7 @@ and REF 0.65 V), against 3.27 ns for the 20 mV steps.
 | trim code left by calibration, fixed-seed mismatch samples | at least 1, at most 62 code | 19 code | fast_hot vref=0.75 sample 3, core extracted | met |
 | pad to buffered output at 20 mV overdrive past the trip point, worse of rising and falling | at most 5 ns | 4.383 ns | slow_cold, core extracted | met |
 | receiver gate above VDD, pad driven 1 V above VDD through 50 ohm with 1 ns edges | at most 0.9 V | 0.7398122 V | slow_cold vdd=1.32, core extracted | met |
-| receiver gate below VSS, pad driven 1 V below VSS through 50 ohm with 1 ns edges | at most 0.7 V | 0.5432687 V | slow_cold vdd=1.08, core extracted | met |
+| receiver gate below VSS, pad driven 1 V below VSS through 50 ohm with 1 ns edges | at most 0.7 V | 0.5432691 V | slow_cold vdd=1.08, core extracted | met |
 | pad current with the pad at VDD, 85 C and 1.32 V | at most 300 nA | 179.6762 nA | fast_hot temp=85 vdd=1.32, core extracted | met |
 | magnitude of the pad current with the pad at VSS, 85 C and 1.32 V | at most 300 nA | 96.75935 nA | fast_hot temp=85 vdd=1.32, core extracted | met |
 | VDD current after calibration, pad at either rail, logic idle, from a transient | at most 120 uA | 93.2454 uA | typical, core extracted | met |
@@ -141,7 +141,7 @@ make check    # builds from source, runs the project's tests, then both signoff 
 
 `make check` draws the core (`make gds`), runs the tests, and then runs `signoff run` on
 `signoff/cotter_guard.toml` and `signoff/cotter_core.toml` at the same time, so the
-single-threaded DRC and LVS overlap the simulations. It prints each configuration's wall time.
+single-threaded DRC, LVS and logic flow overlap the simulations. It prints each configuration's wall time.
 `.ci/run` installs what is missing, runs `make check` and prints its own wall time. While you work
 on a circuit, run one bench at one corner, for example `make delay CORNER=slow_cold` or `make hbm
 CORNER=fast_hot`. The corners are typical, slow_cold and fast_hot.
