@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/logic.sp"
-RESET_BENCH = ROOT / "benches/logic_reset.sv"
+RESET_BENCH = ROOT / "benches/cotter_cal_tb.sv"
 LOGIC = ROOT / "rtl/cotter_cal.sv"
 BUILT = [ROOT / "build/cotter_cal_cosim.so", ROOT / "build/receiver.osdi"]
 
@@ -47,7 +47,7 @@ RUN_FIGURES = {
     "next_edge_time": 1, "sel_fall": 1, "done_rise": 1, "sel_after": 1, "done_after": 1,
     "trim_low": 6, "trim_high": 6, "out_pad_low": 1, "out_pad_high": 1, "out_pad_low_again": 1,
 }
-RESET_FIGURES = {"reset_checks": 1, "unknown_outputs": 1}
+RESET_FIGURES = {"searches": 1, "unknown_outputs": 1}
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (.*)$")
 
 
@@ -195,7 +195,7 @@ def simulate(folder, offset_mv, release_ns):
 
 
 def reset_test(folder):
-    """Run the reset test in Icarus and return (checks, unknown outputs)."""
+    """Run the logic's testbench in Icarus and return (searches, unknown outputs)."""
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "reset.log"
     sources = [str(path.relative_to(ROOT)) for path in (RESET_BENCH, LOGIC)]
@@ -209,14 +209,14 @@ def reset_test(folder):
     if result.returncode:
         raise BenchError(f"vvp exited with {result.returncode}; see {log}")
     figures = read_reset(result.stdout)
-    return figures["reset_checks"], figures["unknown_outputs"]
+    return figures["searches"], figures["unknown_outputs"]
 
 
 def read_reset(text):
     figures = read_figures(text, RESET_FIGURES)
     counts = {name: whole_number(figures, name) for name in RESET_FIGURES}
-    if counts["reset_checks"] == 0:
-        raise BenchError("the reset test made no check")
+    if counts["searches"] == 0:
+        raise BenchError("the reset test ran no search")
     return counts
 
 
@@ -245,12 +245,12 @@ def main():
 
     # reset test in Icarus
     print("reset test in Icarus", flush=True)
-    checks, unknown = reset_test(folder / "reset")
+    searches, unknown = reset_test(folder / "reset")
 
     print(f"logic_runs = {runs}")
     print(f"logic_checks = {runs * CHECKS_PER_RUN}")
     print(f"failures = {failures}")
-    print(f"reset_checks = {checks}")
+    print(f"reset_searches = {searches}")
     print(f"unknown_outputs = {unknown}")
 
 

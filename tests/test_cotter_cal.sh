@@ -8,7 +8,7 @@ trap 'rm -rf "$work"' EXIT
 
 # compile the testbench with the logic
 echo "compiling cotter_cal_tb"
-if ! iverilog -g2012 -o "$work/logic.vvp" "$root/tests/cotter_cal_tb.sv" "$root/rtl/cotter_cal.sv" > "$work/logic.log" 2>&1; then
+if ! iverilog -g2012 -o "$work/logic.vvp" "$root/benches/cotter_cal_tb.sv" "$root/rtl/cotter_cal.sv" > "$work/logic.log" 2>&1; then
     cat "$work/logic.log"
     echo "test_cotter_cal: FAIL"
     exit 1

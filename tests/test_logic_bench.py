@@ -44,8 +44,8 @@ def replace(text, name, values):
 def main():
     clean = (CASES / "logic_run.log").read_text()
     early = (CASES / "logic_run_one_flop_sync.log").read_text()
-    reset = (CASES / "logic_reset.log").read_text()
-    unknown = (CASES / "logic_reset_no_trim_reset.log").read_text()
+    reset = (CASES / "cotter_cal_tb.log").read_text()
+    unknown = (CASES / "cotter_cal_tb_no_trim_reset.log").read_text()
 
     # recorded runs: the clean logic, then one synchroniser flop
     print("recorded run, +0.7 mV, release 8 ns before the edge")
@@ -86,16 +86,17 @@ def main():
     # reset test: the clean logic, then trim without a reset value
     print("recorded reset tests")
     counts = logic.read_reset(reset)
-    expect("clean reset", counts == {"reset_checks": 57, "unknown_outputs": 0}, counts)
+    expect("clean reset", counts == {"searches": 19, "unknown_outputs": 0}, counts)
     counts = logic.read_reset(unknown)
-    listed = sum(line.split(":", 1)[1].count("x") for line in unknown.splitlines() if line.startswith("unknown outputs"))
-    expect("trim without reset", counts["unknown_outputs"] == 97 == listed, (counts, listed))
+    listed = sum(line.rsplit("(", 1)[1].count("x") for line in unknown.splitlines()
+                 if line.startswith("FAIL") and "unknown" in line)
+    expect("trim without reset", counts["unknown_outputs"] == 74 == listed, (counts, listed))
 
     # a reset log without its count, garbled, or with no check
     print("reset logs that the bench must refuse")
     for case, text in [("missing count", reset.replace("unknown_outputs = 0\n", "")),
                        ("garbled count", reset.replace("unknown_outputs = 0", "unknown_outputs = O")),
-                       ("no check", reset.replace("reset_checks = 57", "reset_checks = 0"))]:
+                       ("no search", reset.replace("searches = 19", "searches = 0"))]:
         try:
             logic.read_reset(text)
             expect(case, False, "read without an error")

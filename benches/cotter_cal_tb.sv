@@ -60,13 +60,19 @@ module cotter_cal_tb;
         return value !== 1'b0 && value !== 1'b1;
     endfunction
 
-    task automatic check_reset_state(input string when);
+    function automatic int count_unknown();
         int unknown;
         unknown = 0;
         for (int i = 0; i < 6; i++)
             if (unknown_bit(trim[i])) unknown++;
         if (unknown_bit(sel_ref)) unknown++;
         if (unknown_bit(done)) unknown++;
+        return unknown;
+    endfunction
+
+    task automatic check_reset_state(input string when);
+        int unknown;
+        unknown = count_unknown();
         if (unknown != 0) begin
             unknown_outputs += unknown;
             fail($sformatf("%0d outputs unknown %s (sel_ref=%b trim=%b done=%b)",
@@ -149,8 +155,11 @@ module cotter_cal_tb;
                 pad_level = $random(seed) & 1;
 
             #1;
-            if (^{sel_ref, trim, done} === 1'bx)
-                fail($sformatf("unknown output after edge %0d", edge_number));
+            if (count_unknown() != 0) begin
+                unknown_outputs += count_unknown();
+                fail($sformatf("unknown output after edge %0d (sel_ref=%b trim=%b done=%b)",
+                               edge_number, sel_ref, trim, done));
+            end
             if (trim !== model_trim || sel_ref !== model_sel_ref || done !== model_done)
                 fail($sformatf("edge %0d: trim=%b sel_ref=%b done=%b, expected %b %b %b",
                                edge_number, trim, sel_ref, done,
@@ -210,9 +219,9 @@ module cotter_cal_tb;
         $display("searches = %0d", searches);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);
-        if (failures != 0)
-            $fatal(1, "cotter_cal_tb: %0d checks failed", failures);
-        $display("PASS cotter_cal_tb");
+        // A failed check ends the run normally, so the logic bench still reads its counts.
+        if (failures == 0)
+            $display("PASS cotter_cal_tb");
         $finish;
     end
 
