@@ -5,7 +5,6 @@ CORE    := signoff/cotter_core.toml
 CORNER  ?= typical
 CORNERS := typical slow_cold fast_hot
 CROSSCFG := benches/crossings/cotter_guard_crossings.toml
-YIELDCFG := benches/yield/cotter_guard_yield.toml
 SHEETCFG := benches/datasheet/cotter_guard_datasheet.toml
 CROSSING := ss_cold_high_bcs,ss_cold_low_bcs,ss_hot_low_wcs,ff_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
 BENCHES := calibrate function delay overshoot leakage supply hbm
@@ -108,9 +107,9 @@ crossings: $(COSIM) gds
 # model parameters over mismatch, then 10,000 calibrations of the model at each corner (outside CI)
 yield: $(MODEL) gds
 	mkdir -p build/yield doc/records
-	signoff sim $(YIELDCFG) model_parameters --corner typical,slow_cold,fast_hot --samples 0 \
+	signoff sim $(SHEETCFG) model_parameters --corner typical,slow_cold,fast_hot --samples 0 \
 		--out build/yield/nominal > build/yield/nominal.log 2>&1 || { cat build/yield/nominal.log; exit 1; }
-	signoff sim $(YIELDCFG) model_parameters --corner typical --samples 48 \
+	signoff sim $(SHEETCFG) model_parameters --corner typical --samples 48 \
 		--out build/yield/mismatch > build/yield/mismatch.log 2>&1 || { cat build/yield/mismatch.log; exit 1; }
 	python3 tools/calibration_yield.py --nominal build/yield/nominal --mismatch build/yield/mismatch \
 		--samples 10000 --seed 1 --out build/yield/runs --record doc/records/calibration_yield.json
@@ -122,15 +121,15 @@ datasheet: $(COSIM) $(MODEL) gds
 		|| { echo "datasheet: run make yield first"; exit 1; }
 	signoff sim $(SHEETCFG) calibrate --corner typical --at waveforms=1 --samples 0 \
 		--out build/datasheet/calibrate > build/datasheet/calibrate.log 2>&1 || { cat build/datasheet/calibrate.log; exit 1; }
-	signoff sim $(SHEETCFG) overshoot hbm noise model --corner typical,slow_cold,fast_hot --samples 0 \
+	signoff sim $(SHEETCFG) hbm noise model --corner typical,slow_cold,fast_hot --samples 0 \
 		--out build/datasheet/runs > build/datasheet/runs.log 2>&1 || { cat build/datasheet/runs.log; exit 1; }
-	signoff sim $(SHEETCFG) overshoot --corner typical,slow_cold,fast_hot --at ref_decap=1e-12,1e-11,1e-10 --samples 0 \
+	signoff sim $(SHEETCFG) overshoot --corner typical,slow_cold,fast_hot --at ref_decap=1e-18,1e-12,1e-11,1e-10 --samples 0 \
 		--out build/datasheet/decoupling > build/datasheet/decoupling.log 2>&1 || { cat build/datasheet/decoupling.log; exit 1; }
 	signoff sim $(SHEETCFG) delay --corner typical,slow_cold --at overdrive=0.005,0.01,0.02,0.05 \
 		--at vref=0.65,0.70,0.75 --samples 0 \
 		--out build/datasheet/delay > build/datasheet/delay.log 2>&1 || { cat build/datasheet/delay.log; exit 1; }
 	python3 tools/datasheet_plots.py --runs build/datasheet/runs --calibrate build/datasheet/calibrate \
-		--delay build/datasheet/delay --mismatch build/yield/mismatch \
+		--decoupling build/datasheet/decoupling --delay build/datasheet/delay --mismatch build/yield/mismatch \
 		--record doc/records/calibration_yield.json --out doc/plots
 	grep -h -E '^(calibrate|overshoot|hbm|noise|model|delay) ' build/datasheet/*.log
 

@@ -7,6 +7,7 @@
 .param vpad_high={vref + 0.010}
 .param pad_above=0
 .param waveforms=0
+.csparam waveforms={waveforms}
 .param vpad_cal={pad_above > 0 ? vdd + pad_above : vpad_low}
 
 * supplies and reference
@@ -24,9 +25,6 @@ rrst rst_src RST_N 50
 vpad pad_src 0 pwl(0 {vpad_cal} 1.75u {vpad_cal} 1.751u {vpad_low} 1.8u {vpad_low} 2.8u {vpad_high})
 rpad pad_src PAD 50
 
-* waveform switch, read back in the control section
-vkeep KEEP 0 {waveforms}
-
 xdut PAD REF OUT SEL_REF T0 T1 T2 T3 T4 T5 VDD 0 cotter_guard
 xlogic CLK RST_N OUT SEL_REF T0 T1 T2 T3 T4 T5 DONE VDD 0 harness
 
@@ -34,7 +32,7 @@ xlogic CLK RST_N OUT SEL_REF T0 T1 T2 T3 T4 T5 DONE VDD 0 harness
 
 .control
 set num_threads=1
-save v(VDD) v(KEEP) v(PAD) v(REF) v(OUT) v(DONE) v(SEL_REF) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5)
+save v(VDD) v(PAD) v(REF) v(OUT) v(DONE) v(SEL_REF) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5)
 * maximum step 0.3 ns: a third of the run time of 0.1 ns, with the trip error within 0.001 mV of it
 tran 0.1n 2.85u 0 0.3n
 
@@ -71,8 +69,7 @@ let trip_error = (pad_at_trip - ref_at_trip)*1000
 let cycles = (t_done - t_release)/100e-9
 
 * keep the waveforms for the datasheet when asked, since they run to megabytes
-meas tran keep find v(KEEP) at=10n
-if keep > 0.5
+if waveforms > 0.5
   wrdata calibration.dat v(out) v(done) v(sel_ref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(pad) v(ref)
 end
 

@@ -4,6 +4,7 @@
 .include harness.inc
 
 .param overdrive=0.020
+.csparam overdrive={overdrive}
 .param vpad_low={vref - 0.010}
 .param vpad_high={vref + 0.010}
 
@@ -22,9 +23,6 @@ rrst rst_src RST_N 50
 vpad pad_src 0 pwl(0 {vpad_low} 1.8u {vpad_low} 2.8u {vpad_high})
 rpad pad_src PAD 50
 
-* overdrive, read back in the control section
-vod OD 0 {overdrive}
-
 xdut PAD REF OUT SEL_REF T0 T1 T2 T3 T4 T5 VDD 0 cotter_guard
 xlogic CLK RST_N OUT SEL_REF T0 T1 T2 T3 T4 T5 DONE VDD 0 harness
 
@@ -32,7 +30,7 @@ xlogic CLK RST_N OUT SEL_REF T0 T1 T2 T3 T4 T5 DONE VDD 0 harness
 
 .control
 set num_threads=1
-save v(VDD) v(ref_src) v(PAD) v(OUT) v(DONE) v(xlogic.CMP_A) v(OD)
+save v(VDD) v(ref_src) v(PAD) v(OUT) v(DONE) v(xlogic.CMP_A)
 stop when time=2.85u
 tran 0.1n 3.6u 0 0.1n
 
@@ -47,7 +45,6 @@ if t_trip < 0
   quit 1
 end
 meas tran trip find v(PAD) at=t_trip
-meas tran overdrive find v(OD) at=10n
 
 * step the overdrive past the trip point each way, then come from each rail to it
 let low = trip - overdrive

@@ -117,9 +117,10 @@ def plot_delay(delay, out):
     save(figure, out, "delay.png")
 
 
-def plot_overshoot(runs, out, corner):
-    """Pad, PADP and INP while the pad is driven 1 V past each rail."""
-    time, (pad, padp, inp, vdd, ref) = read_columns(runs / "spec/overshoot" / corner / "overshoot.dat", 5)
+def plot_overshoot(decoupling, out, corner):
+    """Pad, PADP and INP while the pad is driven 1 V past each rail, with no decoupling on REF."""
+    path = decoupling / "spec/overshoot" / f"{corner}_ref_decap_1e-18" / "overshoot.dat"
+    time, (pad, padp, inp, vdd, ref) = read_columns(path, 5)
     figure, axes = plt.subplots(figsize=SIZE)
     ns = [t * 1e9 for t in time]
     axes.plot(ns, pad, lw=0.9, label="PAD")
@@ -227,7 +228,8 @@ def plot_noise(runs, out):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--runs", required=True, help="signoff sim folder of overshoot, hbm, noise and model")
+    parser.add_argument("--runs", required=True, help="signoff sim folder of hbm, noise and model")
+    parser.add_argument("--decoupling", required=True, help="signoff sim folder of the overshoot decoupling sweep")
     parser.add_argument("--calibrate", required=True, help="signoff sim folder of calibrate with waveforms")
     parser.add_argument("--delay", required=True, help="signoff sim folder of the delay sweep")
     parser.add_argument("--mismatch", required=True, help="signoff sim folder of model_parameters with samples")
@@ -240,7 +242,7 @@ def main():
 
     plot_transfer(runs, out)
     plot_delay(Path(arguments.delay), out)
-    plot_overshoot(runs, out, "slow_cold")
+    plot_overshoot(Path(arguments.decoupling), out, "slow_cold")
     plot_hbm(runs, out, "slow_cold")
     plot_calibration(Path(arguments.calibrate), out, "typical")
     plot_yield(json.loads(Path(arguments.record).read_text()), out)
