@@ -13,6 +13,9 @@ CODES = range(64)
 LAW_POINTS = [-1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0]
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
+# the mux cell of the variant
+MUX = "input_mux"
+
 # search window and steps of a trip point, in volts
 COARSE_HALF_WIDTH = 0.004
 COARSE_STEP = 0.0002
@@ -171,7 +174,7 @@ def transistor_transfer(folder, vdd, vref, codes):
         "rpad PADS PADP 1k",
         "vsel SEL_REF 0 0",
         *[f"vt{bit} T{bit} 0 0" for bit in range(6)],
-        "xmux PADP REF SEL_REF INP VDD 0 input_mux",
+        f"xmux PADP REF SEL_REF INP VDD 0 {MUX}",
         "xcmp INP REF NBIAS TRIMP TRIMN OUT VDD 0 comparator",
         "xdac T0 T1 T2 T3 T4 T5 SEL_REF NBIAS TRIMP TRIMN VDD 0 trim_dac",
         "xload LOADX OUT VDD 0 sg13g2_buf_1",
@@ -238,7 +241,7 @@ def block_parameters(folder, vdd, vref, trimp_v, trimn_v):
         f"vmr MREF 0 {vref - 0.001}",
         f"vmi MINP 0 {vref}",
         "vms MSEL 0 0",
-        "xmux MPADP MREF MSEL MINP VDD 0 input_mux",
+        f"xmux MPADP MREF MSEL MINP VDD 0 {MUX}",
     ]
 
     # read each bit's current, then the half unit's
@@ -327,9 +330,13 @@ def print_parameters(parameters):
 
 
 def main():
-    only_parameters = sys.argv[1:] == ["--parameters"]
-    if sys.argv[1:] and not only_parameters:
-        sys.exit("usage: model.py [--parameters]")
+    global MUX
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["--mux"] and len(arguments) >= 2:
+        MUX, arguments = arguments[1], arguments[2:]
+    only_parameters = arguments == ["--parameters"]
+    if arguments and not only_parameters:
+        sys.exit("usage: model.py [--mux CELL] [--parameters]")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])

@@ -13,17 +13,18 @@ XMRP2 MREF SELB INP INP sg13_lv_pmos w=16u l=0.13u ng=8
 XMRS MREF SELB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * front stage, passes PADP up to about VDD into NPAD
-XMPC PADP VDD NPAD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMPF PADP PG NPAD PADP sg13_lv_pmos w=16u l=0.13u ng=8
+XMPC PADP VDD NPAD VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMPF PADP PG NPAD PADP sg13_lv_pmos w=32u l=0.13u ng=16
 
 * gate tracking
-XMPT PG VDD PADP PADP sg13_lv_pmos w=4u l=0.13u ng=2
+XMPT PG VDD PADP PADP sg13_lv_pmos w=8u l=0.13u ng=4
 XMGC PG VDD PGL VSS sg13_lv_nmos w=0.3u l=0.13u
 XMGD PGL VDD VSS VSS sg13_lv_nmos w=0.15u l=20u
+XMGK VDD PG VDD VDD sg13_lv_pmos w=40u l=1u ng=8
 
 * pad branch, on while SEL_REF is low
-XMPN1 NPAD SELB MPAD VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMPP1 NPAD SEL_REF MPAD NPAD sg13_lv_pmos w=16u l=0.13u ng=8
+XMPN1 NPAD SELB MPAD VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMPP1 NPAD SEL_REF MPAD NPAD sg13_lv_pmos w=32u l=0.13u ng=16
 XMPN2 MPAD SELB INP VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XMPP2 MPAD SEL_REF INP INP sg13_lv_pmos w=16u l=0.13u ng=8
 XMPS MPAD SEL_REF VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
