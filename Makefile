@@ -3,11 +3,12 @@
 CONFIG  := signoff/cotter_guard.toml
 CORE    := signoff/cotter_core.toml
 CORNER  ?= typical
+VARIANT ?= base
 CORNERS := typical slow_cold fast_hot
 CROSSCFG := benches/crossings/cotter_guard_crossings.toml
 SHEETCFG := benches/datasheet/cotter_guard_datasheet.toml
 CROSSING := ss_cold_high_bcs,ss_cold_low_bcs,ss_hot_low_wcs,ff_hot_low_wcs,ff_hot_low_bcs,ff_cold_high_bcs
-BENCHES := calibrate function delay overshoot leakage supply hbm
+BENCHES := calibrate function delay overshoot leakage supply hbm pad_high held_high startup rating
 COSIM   := build/cotter_cal_cosim.so
 MODEL   := build/receiver.osdi
 TABLES  := build/tables/.done
@@ -69,22 +70,25 @@ demo: $(COSIM) gds
 		| grep -E '^ *(final_code|trip_point_v|trip_error_mv|cal_cycles)=' \
 		| sed 's/^ */  /' | grep . || { echo "no calibration figures in build/demo.log"; exit 1; }
 
-# both configurations side by side, so the single-threaded DRC overlaps the simulations
+# the three runs side by side, so the single-threaded DRC overlaps the simulations
 check: all test gds
 	@start=$$(date +%s); \
 	signoff run $(CONFIG) > build/cotter_guard.log 2>&1 & guard=$$!; \
+	signoff run $(CONFIG) -D variant=mixed_voltage > build/cotter_guard-mixed_voltage.log 2>&1 & variant=$$!; \
 	signoff run $(CORE) > build/cotter_core.log 2>&1 & core=$$!; \
 	wait $$core; core_status=$$?; core_time=$$(( $$(date +%s) - start )); \
 	wait $$guard; guard_status=$$?; guard_time=$$(( $$(date +%s) - start )); \
+	wait $$variant; variant_status=$$?; variant_time=$$(( $$(date +%s) - start )); \
 	cat build/cotter_core.log; echo "cotter_core wall time: $$core_time s"; \
 	cat build/cotter_guard.log; echo "cotter_guard wall time: $$guard_time s"; \
-	test $$core_status = 0 && test $$guard_status = 0
+	cat build/cotter_guard-mixed_voltage.log; echo "cotter_guard-mixed_voltage wall time: $$variant_time s"; \
+	test $$core_status = 0 && test $$guard_status = 0 && test $$variant_status = 0
 
-# one bench at one corner: make delay CORNER=slow_cold
+# one bench at one corner: make delay CORNER=slow_cold VARIANT=mixed_voltage
 $(BENCHES): $(COSIM) gds
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 		*) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -D variant=$(VARIANT)
 
 # calibrate with the pad held 1 V above VDD through 50 ohm (outside CI)
 cal_pad_above_vdd: $(COSIM) gds

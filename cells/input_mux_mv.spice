@@ -2,40 +2,40 @@
 .subckt input_mux_mv PADP REF SEL_REF INP VDD VSS
 
 * select inverter
-XMIP SELB SEL_REF VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
-XMIN SELB SEL_REF VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMIP SELB SEL_REF VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 $ as the base mux
+XMIN SELB SEL_REF VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ half of XMIP
 
 * reference branch, on while SEL_REF is high
-XMRN1 REF SEL_REF MREF VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XMRN1 REF SEL_REF MREF VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ the base mux's reference branch
 XMRP1 REF SELB MREF REF sg13_lv_pmos w=16u l=0.13u ng=8
 XMRN2 MREF SEL_REF INP VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XMRP2 MREF SELB INP INP sg13_lv_pmos w=16u l=0.13u ng=8
 XMRS MREF SELB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * front stage, passes PADP up to about VDD into NPAD
-XMPC PADP VDD NPAD VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMPF PADP PG NPAD PADP sg13_lv_pmos w=32u l=0.13u ng=16
+XMPC PADP VDD NPAD VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=9.36u $ gate on VDD, so NPAD stays under VDD whatever the pad does; twice the base's NMOS, since three NMOS now stand in series
+XMPF PADP PG NPAD PADP sg13_lv_pmos w=32u l=0.13u ng=16 ad=6.08p pd=38.1u as=6.68p ps=42.7u $ well on PADP; twice the base's PMOS, since three PMOS now stand in series and only they pass REF's range at 1.08 V
 
-* gate tracking
-XMPT PG VDD PADP PADP sg13_lv_pmos w=8u l=0.13u ng=4
-XMGC PG VDD PGL VSS sg13_lv_nmos w=0.3u l=0.13u
-XMGD PGL VDD VSS VSS sg13_lv_nmos w=0.15u l=20u
-XMGK VDD PG VDD VDD sg13_lv_pmos w=40u l=1u ng=8
+* gate tracking: PG follows PADP once the pad is above VDD, so XMPF turns off
+XMPT PG VDD PADP PADP sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ps=14.1u ad=1.52p pd=9.52u $ wide, so it overcomes the pull-down a few hundred mV over VDD, before INP passes 1.6 V
+XMGC PG VDD PGL VSS sg13_lv_nmos w=0.3u l=0.13u $ cascode, keeps 2.32 V off the pull-down
+XMGD PGL VDD VSS VSS sg13_lv_nmos w=0.15u l=20u $ pull-down of about 1 uA, drawn from the pad only while it is above VDD
+XMGK VDD PG VDD VDD sg13_lv_pmos w=40u l=1u ng=8 $ holds PG near VSS as a pad edge couples into it through XMPF's gate, ten times that gate
 
-* pad branch, on while SEL_REF is low
-XMPN1 NPAD SELB MPAD VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMPP1 NPAD SEL_REF MPAD NPAD sg13_lv_pmos w=32u l=0.13u ng=16
-XMPN2 MPAD SELB INP VSS sg13_lv_nmos w=2u l=0.13u ng=2
+* pad switch and shunt, on while SEL_REF is low
+XMPN1 NPAD SELB MPAD VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMPC
+XMPP1 NPAD SEL_REF MPAD NPAD sg13_lv_pmos w=32u l=0.13u ng=16 $ as XMPF; well on NPAD, which never passes VDD
+XMPN2 MPAD SELB INP VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ the base mux's second half
 XMPP2 MPAD SEL_REF INP INP sg13_lv_pmos w=16u l=0.13u ng=8
 XMPS MPAD SEL_REF VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
-* pull-up, pad selected and PADP above VDD
-XMUE PUP SEL_REF VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMU PUP PG INP VSS sg13_hv_nmos w=1u l=0.45u
+* pull-up, on while the pad is selected and PG is high
+XMUE PUP SEL_REF VDD VDD sg13_lv_pmos w=1u l=0.13u $ off while SEL_REF is high, so calibration sees REF alone
+XMU PUP PG INP VSS sg13_hv_nmos w=1u l=0.45u $ thick oxide for its gate on PG; brings INP to VDD once the pad PMOS has turned off
 
 * estimated well junctions and wires
-XWPADP PADP VSS cparasitic c=18f
-XWNPAD NPAD VSS cparasitic c=15f
+XWPADP PADP VSS cparasitic c=25f
+XWNPAD NPAD VSS cparasitic c=25f
 XWREF REF VSS cparasitic c=15f
 XWINP INP VSS cparasitic c=20f
 XWPG PG VSS cparasitic c=3f

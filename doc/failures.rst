@@ -192,6 +192,38 @@ The core's margin bench lost its devices on the extracted core
    and REF 0.65 V the replicas give the same margins as the instances to within 1 uV (tail 0.164 V,
    units 0.207 and 0.197 V).
 
+Mixed-voltage variant
+---------------------
+
+The variant's top level picked the base cells
+   The first cut of ``cells/cotter_guard.spice`` chose its cells with ``.if (mixed_voltage)`` and
+   set ``.param mixed_voltage=0`` as a default after signoff's header. The last ``.param`` of a
+   name wins, so the default overrode the variant's value and both variants ran the base cells
+   (``signoff sim signoff/cotter_guard.toml overshoot -D variant=mixed_voltage`` printed the base's
+   0.73 V at slow_cold). The default is gone, and the value comes only from
+   ``cells/variant_base.spice`` or ``cells/variant_mixed_voltage.spice``. ngspice also needs every
+   subcircuit that either branch of the ``.if`` names, so each variant file includes the other
+   variant's cells, unused.
+
+INP followed the pad to 1.68 V a little above VDD
+   With a 1 um tracking PMOS (XMPT) against a 6 uA pull-down, PG only rose once the pad was about
+   0.45 V above VDD. Between VDD and that level XMPF still conducted, and a DC sweep of the pad put
+   INP, the receiver's gate, at 1.675 V at fast_hot and 1.655 V at typical, over the 1.6 V of the
+   kit's lv devices, with up to 84 uA from the pad through the off reference PMOS into VSS. XMPT is
+   now 8 um and the pull-down about 1 uA, so PG rises a few hundred mV over VDD, and the same sweep
+   gives at most 1.54 V at any corner (SEL_REF low, pad from 0 to 2.4 V in 10 mV steps).
+
+The rise from VSS took 14.8 ns
+   The first cut's delay bench at slow_cold and REF 0.65 V took 14.8 ns from VSS to 20 mV past the
+   trip point, against 4.0 ns on the base. A pad edge couples into PG through XMPF's gate, which
+   the 1 uA pull-down discharges slowly: PG stood at 0.23 V after a 0.67 V step, and XMPF, the only
+   device that passes 0.65 V at slow_cold, was nearly off. A 600 fF lv PMOS capacitor from PG to
+   VDD (XMGK) holds the bump near 0.04 V. An NMOS capacitor to VSS was tried first and did little,
+   since it is depleted with its gate near 0 V. XMPF and XMPP1 are 32 um and XMPC and XMPN1 4 um,
+   since three devices now stand in series on each path. The mux alone settles in 1.46 ns against
+   1.02 ns for the base mux, and the delay bench gives 4.19 ns at slow_cold, REF 0.65 V, on the
+   schematic variant cells with the comparator and DAC extracted.
+
 Sign-off runs
 -------------
 
