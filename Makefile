@@ -59,6 +59,7 @@ test: $(COSIM) $(MODEL)
 	python3 tests/test_logic_bench.py
 	python3 tests/test_benches.py
 	python3 tests/test_model_bench.py
+	python3 tests/test_rating.py
 	python3 tests/test_flow_figures.py
 	python3 tests/test_calibration_yield.py
 
