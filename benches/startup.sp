@@ -4,7 +4,7 @@
 * VDD ramps from 0 in 20 us with the pad held at 1.5 V, then the pad goes to VDD + 1 V and back to VSS
 vsupply VDD 0 pwl(0 0 20u {vdd})
 vground VSS 0 0
-vpad padsrc 0 pwl(0 1.5 26u 1.5 26.001u {vdd+1} 28u {vdd+1} 28.001u 0 29u 0)
+vpad padsrc 0 pwl(0 1.5 26u 1.5 26.001u {vdd+1} 28u {vdd+1} 28.001u 0 30u 0)
 rpad padsrc PAD 50
 
 * reference through 1 kohm
@@ -28,9 +28,9 @@ xload out_buffered OUT VDD VSS sg13g2_buf_1
 .control
 set num_threads=1
 save v(VDD) v(PAD) v(xdut.padp) v(xdut.inp) v(xdut.xmux.pg)
-tran 1n 29u 0 20n
+tran 1n 30u 0 20n
 
-if time[length(time) - 1] < 28.99u
+if time[length(time) - 1] < 29.99u
   echo Error: the transient ended early
   quit 1
 end
@@ -49,7 +49,7 @@ let pg_track_v = padp_high - pg_high
 let inp_high_mv = 1000 * abs(inp_high - vdd_level)
 
 * pad back at VSS: the gate returns to VSS, so the pad PMOS conducts again
-meas tran pg_released find v(xdut.xmux.pg) at=28.95u
+meas tran pg_released find v(xdut.xmux.pg) at=29.99u
 let pg_release_v = pg_released
 
 print inp_ramp_max

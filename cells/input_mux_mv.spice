@@ -17,9 +17,10 @@ XMPC PADP VDD NPAD VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p
 XMPF PADP PG NPAD PADP sg13_lv_pmos w=32u l=0.13u ng=16 ad=6.08p pd=38.1u as=6.68p ps=42.7u $ well on PADP; twice the base's PMOS, since three PMOS now stand in series and only they pass REF's range at 1.08 V
 
 * gate tracking: PG follows PADP once the pad is above VDD, so XMPF turns off
-XMPT PG VDD PADP PADP sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ps=14.1u ad=1.52p pd=9.52u $ wide, so it overcomes the pull-down a few hundred mV over VDD, before INP passes 1.6 V
-XMGC PG VDD PGL VSS sg13_lv_nmos w=0.3u l=0.13u $ cascode, keeps 2.32 V off the pull-down
-XMGD PGL VDD VSS VSS sg13_lv_nmos w=0.15u l=20u $ pull-down of about 1 uA, drawn from the pad only while it is above VDD
+XMPT PG VDD PADP PADP sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ps=23.6u ad=3.04p pd=19u $ wide, so it overcomes the pull-down a few hundred mV over VDD, before INP passes 1.6 V, and lifts PG within a 1 ns pad edge
+XRG1 PG RG1 VSS rhigh w=0.5u l=103u b=0 $ three segments make about 1 Mohm, which the pad drives only while it is above VDD; poly puts no junction on PG, which sits 1 V over VDD
+XRG2 RG1 RG2 VSS rhigh w=0.5u l=103u b=0
+XRG3 RG2 VSS VSS rhigh w=0.5u l=103u b=0
 XMGK VDD PG VDD VDD sg13_lv_pmos w=40u l=1u ng=8 $ holds PG near VSS as a pad edge couples into it through XMPF's gate, ten times that gate
 
 * pad switch and shunt, on while SEL_REF is low
