@@ -633,9 +633,12 @@ Secondary stage under HBM
 
 During a zap the pad's current divides between the primary devices and the rppd of the secondary
 stage, which passes its share through PADP to MN1 and MN2. The hbm bench reads the rppd's current on
-a zero-volt probe that ``cells/cotter_guard.spice`` places between the pad and the secondary's PAD
-pin, so the figure does not depend on device names and holds when the secondary is simulated from
-its extracted layout.
+a replica of the secondary whose four pins follow the pad's PAD, PADP, VDD and VSS through controlled
+sources, so the figure does not depend on device names, holds when the secondary is simulated from
+its extracted layout, and needs no probe in ``cells/cotter_guard.spice``. The table below was made
+with the earlier zero-volt probe between the pad and the secondary's PAD pin, and the replica gives
+the same 6.70 and 6.57 mA at typical (``signoff sim benches/crossings/cotter_guard_crossings.toml hbm
+--corner typical``).
 
 .. list-table:: Peak current through the rppd, 2 kV HBM into the unpowered pad (``signoff sim signoff/cotter_guard.toml hbm --corner slow_cold,typical,fast_hot --samples 0``, extracted)
    :header-rows: 1

@@ -177,9 +177,9 @@ def main():
     code, figures = run("overshoot_cut_short", "overshoot", abort_at="100n")
     expect("overshoot cut short fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
 
-    # hbm: the zap into 2 ohm to VSS in parallel with 500 ohm through the rppd probe, with a 1 ohm rail
+    # hbm: the zap into 2 ohm to VSS in parallel with 500 ohm through the secondary, with a 1 ohm rail
     # in ND mode; the higher of PADP's and INP's fractions of the pad sets the gate figure
-    print("hbm, PADP at 0.5 of the pad and INP at 0.3, then swapped, then the probe or the run missing")
+    print("hbm, PADP at 0.5 of the pad and INP at 0.3, then swapped, then PADP or the run missing")
     load = 1 / (1 / 2.0 + 1 / 500.0)
     for name, padp, inp in [("hbm_padp", 0.5, 0.3), ("hbm_inp", 0.3, 0.5)]:
         code, figures = run(name, "hbm", resd=2, rppd=500, rrail=1, padp_gain=padp, inp_gain=inp)
@@ -196,9 +196,8 @@ def main():
                    (figures.get(f"{mode}_rppd_ma"), round(rppd_ma, 3)))
         expect(f"{name} nd rail", near(figures.get("nd_rail_v"), hbm_peak(load + 1.0), 0.01),
                figures.get("nd_rail_v"))
-    code, figures = run("hbm_no_probe", "hbm", edits=[("vprobe_rppd PAD", "vprobe_other PAD")],
-                        resd=2, rppd=500, rrail=1)
-    expect("hbm without the rppd probe fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
+    code, figures = run("hbm_no_padp", "hbm", edits=[("bpadp PADP", "bpadp PADQ")], resd=2, rppd=500, rrail=1)
+    expect("hbm without PADP fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
     code, figures = run("hbm_cut_short", "hbm", resd=2, rppd=500, rrail=1, abort_at="300n")
     expect("hbm cut short fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
 

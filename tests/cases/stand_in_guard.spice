@@ -1,4 +1,5 @@
 * behavioural stand-in for testing the bench measurements
+.param mixed_voltage=0 rppd=1e12
 
 * The trip point is REF + offset - step*(code - 31.5), plus half a step while
 * SEL_REF is high. OUT follows through a digital buffer with known delays, which
@@ -8,7 +9,7 @@
 + offset=0.012 step=0.0015 rise=2n fall=1n rload_high=20k rload_low=1e12 stuck=0
 + rise_late=-1 fall_late=-1 late_from=2.75u
 + padp_gain=1 inp_gain=1 rpad_vss=1e9 rpad_vdd=1e12 rpad_ref=1e12
-+ resd=1e12 rrail=1e12 rppd=1e12 abort_at=1
++ resd=1e12 rrail=1e12 abort_at=1
 
 * select the input
 bpadp PADP VSS v = padp_gain*v(PAD, VSS)
@@ -40,13 +41,22 @@ rpad_supply PAD VDD {rpad_vdd}
 rpad_ref PAD REF {rpad_ref}
 rref REF VSS 1e9
 
-* discharge paths: primary to VSS, rail clamp, and the rppd through its probe
+* discharge paths: primary to VSS, rail clamp, and the secondary
 resd PAD VSS {resd}
 rclamp VDD VSS {rrail}
-vprobe_rppd PAD PAD_RPPD 0
-rrppd PAD_RPPD VSS {rppd}
+xsecondary PAD PADP VDD VSS esd_secondary
 
 * end the transient at abort_at
 babort ABORT VSS v = time > abort_at ? sqrt(-1) : 0
 rabort ABORT VSS 1k
 .ends cotter_guard
+
+* The secondary's resistor ends on VSS, so a bench that reads its current on a replica of the
+* secondary finds the pad voltage over rppd.
+.subckt esd_secondary PAD PADP VDD VSS
+rrppd PAD VSS {rppd}
+.ends esd_secondary
+
+.subckt esd_secondary_mv PAD PADP VDD VSS
+rrppd PAD VSS {rppd}
+.ends esd_secondary_mv
