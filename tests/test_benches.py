@@ -46,6 +46,7 @@ def run(name, bench, edits=(), **params):
     # point the deck at the stand-in and the built logic
     harness = (ROOT / "benches/harness.inc").read_text().replace("$ROOT", str(ROOT))
     (folder / "harness.inc").write_text(harness)
+    shutil.copy(ROOT / "benches/overshoot_drive.inc", folder)
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     deck = deck.replace("../cells/cotter_guard.spice", "stand_in.spice")
     deck = deck.replace("../../cells/input_mux_wells.spice", str(ROOT / "cells/input_mux_wells.spice"))
