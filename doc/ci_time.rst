@@ -1,12 +1,12 @@
 CI time
 =======
 
-CI runs ``.ci/run`` on a machine of 2 cores with 120 minutes. The script installs what is missing,
-runs ``make check`` and ends with two lines: its wall time, and its CPU minutes, which are the user
-plus system time of every process that it started (make, signoff, ngspice, KLayout, Magic, Netgen,
-Verilator and OpenROAD), read from the shell's ``times`` builtin. On 2 cores the CPU minutes set a
-floor under the wall time. A later variant repeats most benches, so the base check is held to 100
-CPU-minutes.
+CI runs ``.ci/run`` on a machine of 2 cores with 120 minutes. The script runs ``tools/install.sh``,
+which installs what is missing, then runs ``make check`` and ends with two lines: its wall time, and
+its CPU minutes, which are the user plus system time of every process that it started (make,
+signoff, ngspice, KLayout, Magic, Netgen, Verilator and OpenROAD), read from the shell's ``times``
+builtin. On 2 cores the CPU minutes set a floor under the wall time. A later variant repeats most
+benches, so the base check is held to 100 CPU-minutes.
 
 With the comparator rework, ``time make check`` on this machine took 90.2 CPU-minutes (user 89.2,
 system 1.0) and 17.9 minutes of wall time on 8 cores, both configurations ending in SIGNOFF PASS.

@@ -144,35 +144,62 @@ curves (`benches/datasheet/cotter_guard_datasheet.toml`) and writes its plots to
 ## Setting up
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice with d_cosim and
-`vlnggen`, Verilator, Icarus Verilog, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME` with its
-Yosys and OpenROAD, Magic and netgen (LVS and extraction of the drawn cells), KLayout (DRC, and
-`make plots`), Python 3 with gdstk (`python3 -m pip install gdstk`), matplotlib for `make
-datasheet`, and the `signoff` command. `signoff` is the project's sign-off tool. It is not part of
-this repository, but the project cannot be checked without it.
+`vlnggen`, Verilator, Icarus Verilog, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`) with its Yosys and OpenROAD, Magic and netgen (LVS and extraction of the drawn
+cells), KLayout (DRC, and `make plots`), Python 3 with gdstk and matplotlib, and the `signoff`
+command. `signoff` is the project's sign-off tool. It is not part of this repository, but the
+project cannot be checked without it.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. Rows of `signoff/pending` whose keys
-have no colon are the project's own open items, such as a part that is not built yet. signoff's
-verdict and `signoff run --release` ignore them (a release run of `signoff/cotter_core.toml` passed
-with three of them standing), so a pass does not close them. CI prints them before it runs the
-check, and no release is cut while one of them stands.
-
-Two commands do all the set-up on a fresh machine:
+Run these from the repository's root. The times are those of a fresh clone on this machine.
 
 ```
-make demo     # the whole circuit at typical: calibration, then a pad ramp through the trip point
-make check    # builds from source, runs the project's tests, then both signoff runs side by side
+bash tools/install.sh   # installs what is missing, stops on what no package provides
+make demo               # the whole circuit at typical: calibration, then a pad ramp (about 45 s)
+make test               # the project's own tests on stand-ins with known answers (about 70 s)
+make check              # builds, tests, then signoff run on both configurations (about 15 min)
 ```
 
-`make check` draws the core (`make gds`), runs the tests, and then runs `signoff run` on
+`tools/install.sh` first looks for what no package provides: signoff, OpenVAF, OpenROAD, Yosys,
+Magic, netgen, KLayout, the flow under `$FLOW_HOME` and the kit under `$PDK_ROOT`. It names every
+one that is missing and stops before it installs anything. It then installs the missing Debian
+packages among make, python3, g++, perl, patch, ngspice, Verilator and Icarus Verilog with
+apt-get (through sudo when you are not root), and gdstk and matplotlib with pip into the `python3`
+on your PATH. Debian's own `/usr/bin/python3` refuses pip unless told, so there the script passes
+`--break-system-packages` and says so. It prints each thing that it installs, and it stops with a
+plain message when apt-get or pip fails. It works with an empty HOME.
+
+`make demo` builds the logic for d_cosim and draws the core, then calibrates the whole circuit at
+typical and prints the final code, the trip point and its error against REF, and the clock cycles
+that the search took. `make test` builds the logic and the compiled model and runs the tests in
+`tests/`. They use behavioural stand-ins whose answers are known, so they check the benches'
+measurements, the logic, the model bench, the flow's report reader and the yield tool, not the
+circuit. `make check` draws the core, runs the tests, and then runs `signoff run` on
 `signoff/cotter_guard.toml` and `signoff/cotter_core.toml` at the same time, so the
-single-threaded DRC, LVS and logic flow overlap the simulations. It prints each configuration's
-wall time. `.ci/run` installs what is missing, runs `make check` with an empty HOME and prints its
-own wall time and CPU minutes (user plus system time of every process it started). It stops at
-once when signoff, OpenVAF, OpenROAD, Yosys, Magic, Netgen, KLayout, the flow or the kit is
-missing, since no package that it installs provides them. CI has 2 cores and 120 minutes, and
-`doc/ci_time.rst` gives the CPU time of every bench and check. While you work on a circuit, run one
-bench at one corner, for example `make delay CORNER=slow_cold` or `make hbm
-CORNER=fast_hot`. The corners are typical, slow_cold and fast_hot.
+single-threaded DRC, LVS and logic flow overlap the simulations. It takes about 15 minutes of wall
+time on 8 cores, about 90 CPU-minutes. `.ci/run` runs `tools/install.sh`, then `make check` with an
+empty HOME, and prints its own wall time and CPU minutes (user plus system time of every process it
+started). CI has 2 cores and 120 minutes, and `doc/ci_time.rst` gives the CPU time of every bench
+and check.
+
+Three sign-off runs must each end in `SIGNOFF PASS`:
+
+```
+signoff run signoff/cotter_core.toml
+signoff run signoff/cotter_guard.toml
+signoff run signoff/cotter_guard.toml -D variant=mixed_voltage
+```
+
+Each run's last line is its SIGNOFF line, and only `SIGNOFF PASS` is signed off. `make check`
+prints each configuration's log and then a line with that configuration's wall time, so the SIGNOFF
+line is the last line of each log and the line just above its wall time, not the last line that
+`make check` prints. Rows of `signoff/pending` whose keys have no colon are the project's own open
+items, such as a part that is not built yet. signoff's verdict and `signoff run --release` ignore
+them (a release run of `signoff/cotter_core.toml` passed with three of them standing), so a pass
+does not close them. CI prints them before it runs the check, and no release is cut while one of
+them stands.
+
+While you work on a circuit, run one bench at one corner, for example `make delay
+CORNER=slow_cold` or `make hbm CORNER=fast_hot`. The corners are typical, slow_cold and fast_hot.
 
 ## Using the pad
 
@@ -232,6 +259,7 @@ transistors at 85 C, 1.08 V and high-resistance passives. Calibrate only after V
 | model/ | Verilog-A model of the mux, comparator and trim DAC |
 | benches/ | whole-circuit benches of the sign-off, the model and logic benches, block benches under `benches/blocks/`, and the configurations of `make crossings`, `make yield` and `make datasheet` |
 | flow/ | OpenROAD flow of the logic, its settings and the reader of its reports |
+| tools/install.sh | installs the missing packages and checks for the tools that no package provides (first set-up step, and the start of `.ci/run`) |
 | tools/device_tables.py | gm/ID and delay tables swept in ngspice for sizing (`make tables`) |
 | layout/core.py | gdstk script that draws the four core cells (`make gds`, into `build/gds/`) |
 | tools/gen_trim_dac.py | types out `cells/trim_dac.spice` |
