@@ -93,7 +93,7 @@ cal_pad_above_vdd: $(COSIM) gds
 		> build/crossings/pad_above.log 2>&1 || { cat build/crossings/pad_above.log; exit 1; }
 	grep -E '^(row|calibrate)' build/crossings/pad_above.log
 
-# block benches at the corners and crossings, then the whole circuit at the crossings (outside CI)
+# block benches at the corners and crossings, the whole circuit at the crossings, then the ESD benches at both (outside CI)
 crossings: $(COSIM) gds
 	mkdir -p build/crossings
 	signoff sim $(CROSSCFG) core_transfer core_delay --corner typical,slow_cold,fast_hot,$(CROSSING) \
@@ -102,7 +102,10 @@ crossings: $(COSIM) gds
 		> build/crossings/blocks.log 2>&1 || { cat build/crossings/blocks.log; exit 1; }
 	signoff sim $(CROSSCFG) calibrate delay --corner $(CROSSING) --at vref=0.65,0.75 --samples 0 \
 		> build/crossings/whole.log 2>&1 || { cat build/crossings/whole.log; exit 1; }
-	grep -h -E '^(row|core_|input_mux|clamp_|calibrate|delay)' build/crossings/core.log build/crossings/blocks.log build/crossings/whole.log
+	signoff sim $(CROSSCFG) overshoot leakage hbm secondary --corner typical,slow_cold,fast_hot,$(CROSSING) \
+		> build/crossings/esd.log 2>&1 || { cat build/crossings/esd.log; exit 1; }
+	grep -h -E '^(row|core_|input_mux|clamp_|calibrate|delay|overshoot|leakage|hbm|secondary)' build/crossings/core.log \
+		build/crossings/blocks.log build/crossings/whole.log build/crossings/esd.log
 
 # model parameters over mismatch, then 10,000 calibrations of the model at each corner (outside CI)
 yield: $(MODEL) gds

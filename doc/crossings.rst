@@ -7,8 +7,9 @@ stage and the swing clamps on TRIMN, unless a section says otherwise.
 The locked corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and
 fast_hot (ff, 1.32 V, 85 C, bcs passives). The specification's ranges also allow the crossings
 below, which ``make crossings`` runs outside CI with
-``benches/crossings/cotter_guard_crossings.toml``. All figures on this page come from one run of
-``make crossings`` (and a second run of its whole-circuit delay bench, below) with the four core
+``benches/crossings/cotter_guard_crossings.toml``. All figures on this page but those of the
+section ESD benches, which names its own run, come from one run of ``make crossings`` (and a second
+run of its whole-circuit delay bench, below) with the four core
 cells (esd_secondary, input_mux, comparator and trim_dac) extracted from the layout of
 ``layout/core.py`` and the primary devices, the rail clamp and the kit buffer on the schematic,
 nominal devices and no mismatch. The block benches run at the three corners as well, for comparison,
@@ -679,6 +680,174 @@ from VDD at ss_cold_low_bcs and REF 0.65 V).
      - 1.23 / 1.38
      - 1.47 / 2.22
 
+ESD benches
+-----------
+
+The whole-circuit overshoot, leakage and hbm benches and the secondary stage's block bench
+(``benches/blocks/secondary.sp``) ran at the three corners and the six crossings in one run of the
+last step of ``make crossings``, run by itself on 2 cores as ``signoff sim
+benches/crossings/cotter_guard_crossings.toml overshoot leakage hbm secondary --corner
+typical,slow_cold,fast_hot,$(CROSSING) -j 2``, where ``$(CROSSING)`` is the Makefile's list of the six
+crossings, on the base variant after the comparator rework. esd_secondary, input_mux, comparator and trim_dac were extracted from their layout
+(capacitance only), and esd_primary, rail_clamp and the kit buffer were schematic, with nominal
+devices. The configuration holds each figure to its locked row in ``signoff/cotter_guard.limits.toml``
+or, for the secondary, ``signoff/cotter_core.limits.toml``, with the same supply and temperature
+that the row sets. Every row was met at every corner and crossing.
+
+The rows set part of each case themselves. The overshoot rows run at VDD 1.08 and 1.32 V at the
+case's own process, passives and temperature, so ss_cold_high_bcs and ss_cold_low_bcs run the same
+two cases. The leakage rows run at 85 C and 1.32 V, so the crossings differ only in process and
+passives, and the passives do not move a DC leakage. The HBM zap finds the part unpowered, so the
+supply of a crossing does not bear on it either.
+
+.. list-table:: Receiver gate past each rail, pad driven 1 V past the rail through 50 ohm (limits 0.9 V above VDD and 0.7 V below VSS)
+   :header-rows: 1
+
+   * - Case
+     - Above VDD at 1.08 / 1.32 V (V)
+     - Below VSS at 1.08 / 1.32 V (V)
+   * - typical
+     - 0.682 / 0.688
+     - 0.467 / 0.466
+   * - slow_cold
+     - 0.734 / 0.740
+     - 0.543 / 0.542
+   * - fast_hot
+     - 0.627 / 0.633
+     - 0.394 / 0.393
+   * - ss_cold_high_bcs
+     - 0.745 / 0.751
+     - 0.549 / 0.549
+   * - ss_cold_low_bcs
+     - 0.745 / 0.751
+     - 0.549 / 0.549
+   * - ss_hot_low_wcs
+     - 0.698 / 0.704
+     - 0.482 / 0.481
+   * - ff_hot_low_wcs
+     - 0.612 / 0.618
+     - 0.386 / 0.386
+   * - ff_hot_low_bcs
+     - 0.627 / 0.633
+     - 0.394 / 0.393
+   * - ff_cold_high_bcs
+     - 0.666 / 0.672
+     - 0.455 / 0.454
+
+The gate comes closest to its limits in slow, cold silicon with low-resistance passives, 0.751 V
+above VDD (0.149 V to spare) and 0.549 V below VSS (0.151 V to spare) at ss_cold_high_bcs and
+ss_cold_low_bcs, against 0.740 and 0.543 V at slow_cold.
+
+.. list-table:: Pad current at 85 C and 1.32 V, whole circuit and secondary stage alone (limit 300 nA each)
+   :header-rows: 1
+
+   * - Case
+     - Pad at VDD (nA)
+     - Pad at VSS (nA)
+     - Secondary, worse state (nA)
+   * - typical
+     - 35.8
+     - 21.3
+     - 18.8
+   * - slow_cold
+     - 4.1
+     - 2.4
+     - 1.9
+   * - fast_hot
+     - 179.5
+     - 96.8
+     - 84.8
+   * - ss_cold_high_bcs
+     - 4.1
+     - 2.4
+     - 1.9
+   * - ss_cold_low_bcs
+     - 4.1
+     - 2.4
+     - 1.9
+   * - ss_hot_low_wcs
+     - 4.1
+     - 2.4
+     - 1.9
+   * - ff_hot_low_wcs
+     - 179.5
+     - 96.7
+     - 84.8
+   * - ff_hot_low_bcs
+     - 179.5
+     - 96.8
+     - 84.8
+   * - ff_cold_high_bcs
+     - 179.5
+     - 96.8
+     - 84.8
+
+Fast transistors set the leakage whatever the passives, 179.5 nA with the pad at VDD, 40% under the
+limit, as at fast_hot.
+
+.. list-table:: 2 kV HBM into the unpowered pad (stretch rows, limit 1.5 V)
+   :header-rows: 1
+
+   * - Case
+     - NS gate (V)
+     - ND gate (V)
+     - NS pad peak (V)
+     - rppd peak NS / ND (mA)
+   * - typical
+     - 0.807
+     - 0.782
+     - 2.49
+     - 6.70 / 6.57
+   * - slow_cold
+     - 0.854
+     - 0.829
+     - 2.52
+     - 6.11 / 6.01
+   * - fast_hot
+     - 0.771
+     - 0.749
+     - 2.48
+     - 7.46 / 7.29
+   * - ss_cold_high_bcs
+     - 0.884
+     - 0.858
+     - 2.52
+     - 7.11 / 7.00
+   * - ss_cold_low_bcs
+     - 0.884
+     - 0.858
+     - 2.52
+     - 7.11 / 7.00
+   * - ss_hot_low_wcs
+     - 0.818
+     - 0.808
+     - 2.83
+     - 7.36 / 7.15
+   * - ff_hot_low_wcs
+     - 0.741
+     - 0.716
+     - 2.48
+     - 6.38 / 6.24
+   * - ff_hot_low_bcs
+     - 0.771
+     - 0.749
+     - 2.48
+     - 7.46 / 7.29
+   * - ff_cold_high_bcs
+     - 0.750
+     - 0.727
+     - 2.17
+     - 6.17 / 6.04
+
+The receiver gate reaches at most 0.884 V (NS, ss_cold_high_bcs and ss_cold_low_bcs), against
+0.854 V at slow_cold. The rppd carries at most 7.46 mA (fast_hot and ff_hot_low_bcs), under the
+24 mA that the secondary's wiring is drawn for. These HBM figures are an underestimate: the primary's
+sg13_hv_nmos devices are plain PSP transistors whose junctions carry no series resistance in forward
+conduction, unlike the kit's ESD diodes, so the run gives a lower pad voltage and a smaller
+secondary current than the silicon would.
+
+The run took 248 CPU-seconds (user 245.2 s, system 2.7 s) and 129 s of wall time on 2 cores.
+
 Pad above VDD
 -------------
 
@@ -745,7 +914,7 @@ Every figure matches the run with the pad below REF during calibration (``signof
 signoff/cotter_guard.toml``) to within 0.0001 mV, so the T-switches keep the pad off INP while
 SEL_REF is high.
 
-What was not run at the crossings: the mismatch samples and the overshoot, leakage and hbm benches.
+What was not run at the crossings: the mismatch samples.
 
 Failures found
 --------------

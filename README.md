@@ -134,12 +134,14 @@ Rows that are not met, and every part of the specification that is not built yet
 The crossings that the specification's ranges allow (slow and cold at high supply, fast and hot at
 low supply, and slow transistors against low-resistance passives and fast against high) are run
 outside CI by `make crossings` on the extracted core. It runs the block benches of
-`benches/crossings/cotter_guard_crossings.toml` and the whole-circuit calibrate and delay benches
-at REF 0.65 and 0.75 V. `make cal_pad_above_vdd` calibrates with the pad held 1 V above VDD. Their
-figures are in `doc/crossings.rst`. `make yield` measures the model's parameters over 48 mismatch
-runs of the blocks and calibrates 10,000 samples of the compiled model at each corner, and writes
-`doc/records/calibration_yield.json`. `make datasheet` then runs the benches behind the datasheet's
-curves (`benches/datasheet/cotter_guard_datasheet.toml`) and writes its plots to `doc/plots`.
+`benches/crossings/cotter_guard_crossings.toml`, the whole-circuit calibrate and delay benches at
+REF 0.65 and 0.75 V, and the ESD benches (overshoot, leakage, hbm and the secondary stage's block
+bench), each held to its locked row. `make cal_pad_above_vdd` calibrates with the pad held 1 V
+above VDD. Their figures are in `doc/crossings.rst`. `make yield` measures the model's parameters
+over 48 mismatch runs of the blocks and calibrates 10,000 samples of the compiled model at each
+corner, and writes `doc/records/calibration_yield.json`. `make datasheet` then runs the benches
+behind the datasheet's curves (`benches/datasheet/cotter_guard_datasheet.toml`) and writes its plots
+to `doc/plots`.
 
 ## Setting up
 
