@@ -452,10 +452,17 @@ The mux bench holds no comparator. Run again at slow_cold after the comparator r
 sim benches/crossings/cotter_guard_crossings.toml input_mux --corner slow_cold --samples 0``), it
 gave the same figures to the last digit shown.
 
-REF 0.65 V is the slower end at every corner. The 0.5 ns budget of the plan is missed at slow_cold
-and at the slow crossings (listed in signoff/pending as input_mux_settle_budget). The full-swing
-change only follows SEL_REF a clock cycle before it is used, and the delay rows hold with the 40 mV
-step, which takes 0.55 ns at its slowest.
+The bench ran once more at the three corners and the six crossings on the mux as it stands with the
+variant split (``signoff sim benches/crossings/cotter_guard_crossings.toml input_mux --corner
+typical,slow_cold,fast_hot,$(CROSSING) -j 2``), and every figure of the table above came out the
+same to the digits shown.
+
+REF 0.65 V is the slower end at every corner. The 0.5 ns budget of the plan is missed on the pad
+side everywhere except fast_hot and, at 0.75 V only, ff_hot_low_bcs and ff_cold_high_bcs. It is
+missed on the REF side at typical, slow_cold, the three slow crossings and, at 0.65 V only,
+ff_hot_low_wcs (0.502 ns). The 40 mV step misses it at slow_cold (0.55 ns) and ss_cold_low_bcs
+(0.503 ns). signoff/pending lists every figure under input_mux_settle_budget. The full-swing change
+only follows SEL_REF a clock cycle before it is used, and the delay rows hold with the 40 mV step.
 
 Rail clamp
 ----------
