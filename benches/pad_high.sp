@@ -54,5 +54,18 @@ let inp_above_v = inp_above
 print into_vdd_na
 print pad_above_na
 print inp_above_v
+
+* sweep the pad from VDD to VDD + 1 V: the pad PMOS passes it to INP until its gate follows
+meas tran vdd_level find v(VDD) at=10n
+let sweep_start = vdd_level
+let sweep_stop = vdd_level + 1
+dc vpad $&sweep_start $&sweep_stop 0.005
+let points = length(v(xdut.inp))
+if points < 200
+  echo Error: the pad sweep stopped early
+  quit 1
+end
+let inp_sweep_max_v = vecmax(v(xdut.inp))
+print inp_sweep_max_v
 .endc
 .end
