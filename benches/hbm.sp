@@ -35,10 +35,16 @@ xbt5_nd T5_ND VSS_ND VDD_ND VSS_ND sg13g2_buf_1
 xdut_nd PAD_ND REF_ND OUT_ND SEL_ND T0_ND T1_ND T2_ND T3_ND T4_ND T5_ND VDD_ND VSS_ND cotter_guard
 xload_nd buffered_nd OUT_ND VDD_ND VSS_ND sg13g2_buf_1
 
+* replica of the secondary's rppd at the zap's current
+* The bench divides the voltage across the secondary's resistor by this replica's resistance, so the
+* product needs no probe between its stages.
+irppd_replica 0 RPPD_REPLICA 6m
+xrppd_replica RPPD_REPLICA 0 0 rppd w=2u l=1.67u b=0
+
 .control
 set num_threads=1
-save v(PAD_NS) v(VDD_NS) v(VSS_NS) v(xdut_ns.padp) v(xdut_ns.inp) i(lns_zap) i(v.xdut_ns.vprobe_rppd)
-save v(PAD_ND) v(VDD_ND) v(VSS_ND) v(xdut_nd.padp) v(xdut_nd.inp) i(lnd_zap) i(v.xdut_nd.vprobe_rppd)
+save v(PAD_NS) v(VDD_NS) v(VSS_NS) v(xdut_ns.padp) v(xdut_ns.inp) i(lns_zap)
+save v(PAD_ND) v(VDD_ND) v(VSS_ND) v(xdut_nd.padp) v(xdut_nd.inp) i(lnd_zap) v(RPPD_REPLICA)
 tran 0.1n 600n 0 1n uic
 
 * stop when the zap was cut short or a node is missing, as a failed let keeps its old value
@@ -47,11 +53,19 @@ if time[length(time) - 1] < 599n
   quit 1
 end
 let ns_nodes = 0
-let ns_nodes = length(v(xdut_ns.padp)) + length(v(xdut_ns.inp)) + length(i(v.xdut_ns.vprobe_rppd))
+let ns_nodes = length(v(xdut_ns.padp)) * length(v(xdut_ns.inp))
 let nd_nodes = 0
-let nd_nodes = length(v(xdut_nd.padp)) + length(v(xdut_nd.inp)) + length(i(v.xdut_nd.vprobe_rppd))
+let nd_nodes = length(v(xdut_nd.padp)) * length(v(xdut_nd.inp))
 if ns_nodes * nd_nodes < 1
-  echo Error: the receiver gate or the rppd probe is missing in a mode
+  echo Error: PADP or the receiver gate is missing in a mode
+  quit 1
+end
+
+* resistance of the rppd replica at the end of the run
+let rppd_ohm = 0
+let rppd_ohm = v(rppd_replica)[length(time) - 1] / 6m
+if rppd_ohm < 1
+  echo Error: the rppd replica gives no resistance
   quit 1
 end
 
@@ -62,9 +76,9 @@ let nd_gate_v = max(vecmax(abs(v(xdut_nd.padp) - v(vss_nd))), vecmax(abs(v(xdut_
 * peak rail voltage in ND mode
 let nd_rail_v = vecmax(abs(v(vdd_nd) - v(vss_nd)))
 
-* peak current through the secondary's rppd
-let ns_rppd_ma = 1000 * vecmax(abs(i(v.xdut_ns.vprobe_rppd)))
-let nd_rppd_ma = 1000 * vecmax(abs(i(v.xdut_nd.vprobe_rppd)))
+* peak current through the secondary's rppd, from the voltage across it
+let ns_rppd_ma = 1000 * vecmax(abs(v(pad_ns) - v(xdut_ns.padp))) / rppd_ohm
+let nd_rppd_ma = 1000 * vecmax(abs(v(pad_nd) - v(xdut_nd.padp))) / rppd_ohm
 
 * peak discharge current and pad voltage
 let ns_peak_a = vecmax(abs(i(lns_zap)))
@@ -86,6 +100,7 @@ print ns_peak_a
 print nd_peak_a
 print ns_pad_v
 print nd_pad_v
+print rppd_ohm
 print ns_rppd_ma
 print nd_rppd_ma
 .endc

@@ -287,9 +287,9 @@ at slow_cold, fast_hot and the crossings with REF 0.65 and 0.75 V.
      - serious
      - Via arrays at both rppd heads and along every MN1 and MN2 column, a Metal2 PADP plate and
        Metal3 VDD and VSS plates sized for 24 mA at the kit's DC current densities.
-     - The hbm bench prints the rppd's peak current (ns_rppd_ma, nd_rppd_ma) through a probe in
-       ``cells/cotter_guard.spice``; the datasheet gives it with each path's width and via count;
-       DRC and LVS of esd_secondary.
+     - The hbm bench prints the rppd's peak current (ns_rppd_ma, nd_rppd_ma) from the voltage
+       across it and a replica rppd in the bench; the datasheet gives it with each path's width and
+       via count; DRC and LVS of esd_secondary.
    * - 28
      - SIGNOFF PASS stood while parts were unbuilt: signoff's verdict and ``--release`` ignore the
        project's own rows of signoff/pending, and the README said that SIGNOFF OPEN marks them.

@@ -177,13 +177,17 @@ def main():
     code, figures = run("overshoot_cut_short", "overshoot", abort_at="100n")
     expect("overshoot cut short fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
 
-    # hbm: the zap into 2 ohm to VSS in parallel with 500 ohm through the rppd probe, with a 1 ohm rail
-    # in ND mode; the higher of PADP's and INP's fractions of the pad sets the gate figure
-    print("hbm, PADP at 0.5 of the pad and INP at 0.3, then swapped, then the probe or the run missing")
-    load = 1 / (1 / 2.0 + 1 / 500.0)
+    # hbm: the zap into 2 ohm to VSS, with a 1 ohm rail in ND mode; the higher of PADP's and INP's
+    # fractions of the pad sets the gate figure, and the rppd's current is the pad-to-PADP voltage over
+    # the replica, 300 ohm a square for 1.67/2 squares
+    print("hbm, PADP at 0.5 of the pad and INP at 0.3, then swapped, then PADP, the replica or the run missing")
+    load = 2.0
+    replica = 300 * 1.67 / 2
     for name, padp, inp in [("hbm_padp", 0.5, 0.3), ("hbm_inp", 0.3, 0.5)]:
-        code, figures = run(name, "hbm", resd=2, rppd=500, rrail=1, padp_gain=padp, inp_gain=inp)
+        code, figures = run(name, "hbm", resd=2, rrail=1, padp_gain=padp, inp_gain=inp)
         expect(f"{name} runs", code == 0, f"exit {code}")
+        expect(f"{name} replica", near(figures.get("rppd_ohm"), replica, 0.005 * replica),
+               (figures.get("rppd_ohm"), round(replica, 2)))
         for mode, peak in [("ns", hbm_peak(load)), ("nd", hbm_peak(load + 1.0))]:
             expect(f"{name} {mode} peak", near(figures.get(f"{mode}_peak_a"), peak, 0.01 * peak),
                    (figures.get(f"{mode}_peak_a"), round(peak, 4)))
@@ -191,15 +195,16 @@ def main():
                    (figures.get(f"{mode}_pad_v"), round(peak * load, 4)))
             expect(f"{name} {mode} gate", near(figures.get(f"{mode}_gate_v"), 0.5 * peak * load, 0.005 * peak * load),
                    (figures.get(f"{mode}_gate_v"), round(0.5 * peak * load, 4)))
-            rppd_ma = 1000 * peak * load / 500
+            rppd_ma = 1000 * (1 - padp) * peak * load / replica
             expect(f"{name} {mode} rppd", near(figures.get(f"{mode}_rppd_ma"), rppd_ma, 0.01 * rppd_ma),
                    (figures.get(f"{mode}_rppd_ma"), round(rppd_ma, 3)))
         expect(f"{name} nd rail", near(figures.get("nd_rail_v"), hbm_peak(load + 1.0), 0.01),
                figures.get("nd_rail_v"))
-    code, figures = run("hbm_no_probe", "hbm", edits=[("vprobe_rppd PAD", "vprobe_other PAD")],
-                        resd=2, rppd=500, rrail=1)
-    expect("hbm without the rppd probe fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
-    code, figures = run("hbm_cut_short", "hbm", resd=2, rppd=500, rrail=1, abort_at="300n")
+    code, figures = run("hbm_no_padp", "hbm", edits=[("bpadp PADP", "bpadp PADQ")], resd=2, rrail=1)
+    expect("hbm without PADP fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
+    code, figures = run("hbm_no_replica", "hbm", resd=2, rrail=1, rsheet=1e-6)
+    expect("hbm with a shorted replica fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
+    code, figures = run("hbm_cut_short", "hbm", resd=2, rrail=1, abort_at="300n")
     expect("hbm cut short fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
 
     # function: a clean part receives every bit; a trip point 33 mV up loses the four small ones

@@ -8,7 +8,7 @@
 + offset=0.012 step=0.0015 rise=2n fall=1n rload_high=20k rload_low=1e12 stuck=0
 + rise_late=-1 fall_late=-1 late_from=2.75u
 + padp_gain=1 inp_gain=1 rpad_vss=1e9 rpad_vdd=1e12 rpad_ref=1e12
-+ resd=1e12 rrail=1e12 rppd=1e12 abort_at=1
++ resd=1e12 rrail=1e12 abort_at=1
 
 * select the input
 bpadp PADP VSS v = padp_gain*v(PAD, VSS)
@@ -40,13 +40,16 @@ rpad_supply PAD VDD {rpad_vdd}
 rpad_ref PAD REF {rpad_ref}
 rref REF VSS 1e9
 
-* discharge paths: primary to VSS, rail clamp, and the rppd through its probe
+* discharge paths: primary to VSS and rail clamp
 resd PAD VSS {resd}
 rclamp VDD VSS {rrail}
-vprobe_rppd PAD PAD_RPPD 0
-rrppd PAD_RPPD VSS {rppd}
 
 * end the transient at abort_at
 babort ABORT VSS v = time > abort_at ? sqrt(-1) : 0
 rabort ABORT VSS 1k
 .ends cotter_guard
+
+* the kit's rppd as a plain resistor of rsheet ohm a square
+.subckt rppd 1 2 bn w=0.5u l=0.5u b=0 rsheet=300
+rbody 1 2 {rsheet*(b+1)*l/w}
+.ends rppd
