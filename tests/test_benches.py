@@ -43,9 +43,11 @@ def run(name, bench, edits=(), **params):
         assert count == 1, f"stand-in has no parameter {key}"
     (folder / "stand_in.spice").write_text(stand_in)
 
-    # point the deck at the stand-in and the built logic
-    harness = (ROOT / "benches/harness.inc").read_text().replace("$ROOT", str(ROOT))
-    (folder / "harness.inc").write_text(harness)
+    # copy the benches' includes, pointed at the built logic
+    for include in (ROOT / "benches").glob("*.inc"):
+        (folder / include.name).write_text(include.read_text().replace("$ROOT", str(ROOT)))
+
+    # point the deck at the stand-in
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     deck = deck.replace("../cells/cotter_guard.spice", "stand_in.spice")
     deck = deck.replace("../../cells/input_mux_wells.spice", str(ROOT / "cells/input_mux_wells.spice"))
@@ -176,6 +178,30 @@ def main():
     expect("overshoot without PADP fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
     code, figures = run("overshoot_cut_short", "overshoot", abort_at="100n")
     expect("overshoot cut short fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
+
+    # overshoot, mixed-voltage: INP alone sets the two gate figures and PADP is printed beside them
+    print("overshoot_mv, PADP at 0.8 of the pad and INP at 0.6, then swapped, then PADP, INP or the run missing")
+    for name, padp, inp in [("overshoot_mv_padp", 0.8, 0.6), ("overshoot_mv_inp", 0.6, 0.8)]:
+        code, figures = run(name, "overshoot_mv", padp_gain=padp, inp_gain=inp, rpad_ref="1meg")
+        expect(f"{name} runs", code == 0, f"exit {code}")
+        expect(f"{name} INP above VDD", near(figures.get("above_vdd_v"), inp * 2.2 - 1.2, 0.01),
+               figures.get("above_vdd_v"))
+        expect(f"{name} INP below VSS", near(figures.get("below_vss_v"), inp, 0.01), figures.get("below_vss_v"))
+        expect(f"{name} PADP above VDD", near(figures.get("padp_above_vdd_v"), padp * 2.2 - 1.2, 0.01),
+               figures.get("padp_above_vdd_v"))
+        expect(f"{name} PADP below VSS", near(figures.get("padp_below_vss_v"), padp, 0.01),
+               figures.get("padp_below_vss_v"))
+        expect(f"{name} REF hold", near(figures.get("ref_hold_mv"), 1.70 * 1000 / 1001, 0.02),
+               figures.get("ref_hold_mv"))
+        expect(f"{name} REF shift", near(figures.get("ref_shift_mv"), 1.70 * 1000 / 1001, 0.02),
+               figures.get("ref_shift_mv"))
+    code, figures = run("overshoot_mv_no_padp", "overshoot_mv", edits=[("bpadp PADP", "bpadp PADQ")])
+    expect("overshoot_mv without PADP fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
+    code, figures = run("overshoot_mv_no_inp", "overshoot_mv",
+                        edits=[("binp INP", "binp INQ"), ("v(INP) > v(TRIP)", "v(INQ) > v(TRIP)")])
+    expect("overshoot_mv without INP fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
+    code, figures = run("overshoot_mv_cut_short", "overshoot_mv", abort_at="100n")
+    expect("overshoot_mv cut short fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
 
     # hbm: the zap into 2 ohm to VSS, with a 1 ohm rail in ND mode; the higher of PADP's and INP's
     # fractions of the pad sets the gate figure, and the rppd's current is the pad-to-PADP voltage over
