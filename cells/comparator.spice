@@ -16,11 +16,11 @@ XM5 TRIMN TRIMP VDD VDD sg13_lv_pmos w=12u l=0.25u ng=4 $ matches XM4
 
 * second stage, so that the trip point is TRIMN against TRIMP rather than an inverter's threshold
 XM6 STAGE TRIMN VDD VDD sg13_lv_pmos w=3.4u l=0.13u ng=2 $ carries the sink's current with TRIMN near TRIMP; minimum length keeps its gate off the slow TRIMN node
-XM7 STAGE NBIAS VSS VSS sg13_lv_nmos w=30u l=0.7u ng=30 $ the tail's unit, so it tracks the tail; 30 fingers, 3/8 of the tail, since this current alone pulls STAGE down
+XM7 STAGE NBIAS VSS VSS sg13_lv_nmos w=30u l=0.7u ng=30 $ the tail's unit, so it tracks the tail; 30 fingers, since this current alone pulls STAGE down
 
 * swing clamps, off at balance, where STAGE sits between TRIMN and TRIMP less a threshold
-XM12 TRIMP STAGE TRIMN VDD sg13_lv_pmos w=2u l=0.13u $ conducts once STAGE has fallen, holding TRIMN about 0.1 V over TRIMP, so an edge from the upper rail starts near the balance point
-XM13 TRIMP STAGE TRIMN VSS sg13_lv_nmos w=2u l=0.13u $ the same once STAGE has risen, holding TRIMN near TRIMP after an edge to the lower rail
+XM12 TRIMP STAGE TRIMN VDD sg13_lv_pmos w=2u l=0.13u $ clamps TRIMN to TRIMP once STAGE has fallen, so an edge from the upper rail starts near balance; small, so it leaks little into TRIMN at balance
+XM13 TRIMP STAGE TRIMN VSS sg13_lv_nmos w=2u l=0.13u $ the same once STAGE has risen, for an edge to the lower rail; sized as XM12
 
 * output inverter
 XM8 OUT STAGE VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives one kit buffer and the wire
