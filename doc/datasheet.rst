@@ -173,9 +173,9 @@ Electrical characteristics
      - core run, core_drift, extracted
    * - Trip point minus REF, code held from another end of supply and temperature
      - 8 mismatch samples at typical, REF 0.65 and 0.75 V
-     - -2.49 mV
+     - -1.55 mV
      -
-     - 3.37 mV
+     - 2.26 mV
      - core run, core_drift, extracted
    * - Offset before trim
      - nominal devices
@@ -433,19 +433,17 @@ as well as the drift.
      - 1.64 mV
    * - trip_drift_mismatch
      - 8 fixed-seed mismatch samples at typical, REF 0.65 and 0.75 V
-     - -2.49 to 3.37 mV
-     - 3.37 mV at REF 0.65 V, sample 7
-     - 0.63 mV
+     - -1.55 to 2.26 mV
+     - 2.26 mV at REF 0.65 V, sample 6
+     - 1.74 mV
 
 The worst drift stays inside the 4 mV window, so no recalibration is needed while the supply and
 the temperature move within the operating range. At least 1.64 mV of the window is left on
-nominal devices and 0.63 mV on the mismatch samples. A recalibration (a new reset) searches the
+nominal devices and 1.74 mV on the mismatch samples. A recalibration (a new reset) searches the
 code again at the present supply and temperature and restores the full margin.
 
-In three of the 22 runs one operating point of a search converged only by ngspice's transient
-fallback, which signoff notes (typical at REF 0.75 V, and samples 3 at REF 0.65 V and 8 at
-REF 0.75 V). Their worst figures are 1.45, -1.48 and -0.49 mV, and the worst figures above come
-from other runs.
+Every operating point of the searches converges without ngspice's transient fallback in all 22
+runs.
 
 The trim step grows with the supply and the temperature. The table gives the mean step over the
 63 steps at each end and the largest over the smallest (step_spread). On nominal devices the step

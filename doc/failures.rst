@@ -222,6 +222,16 @@ The drift bench spent most of its time in resets
    25 s. Its first version also skipped the search end with ``continue`` inside two nested
    ``foreach`` loops, which left both loops, so that end is now skipped by a condition.
 
+The drift bench applied a different code from the one it printed
+   The drift bench drove the trim bits from the solved CODE node through ``floor()``. That node
+   could settle a hair below its integer, so code 30 became T0 at twice VDD with T1 low, which is
+   code 29 with an overdriven gate. It happened at some sweep points and searches and not at others,
+   and the same code then gave trip points about one step apart. It was also what drove three
+   operating points of the searches into ngspice's transient fallback (typical at REF 0.75 V, and
+   mismatch samples 3 at REF 0.65 V and 8 at REF 0.75 V). The bits now come from the code plus half
+   a unit. The nominal figures did not move, and the mismatch samples' range went from -2.49 to
+   3.37 mV to -1.55 to 2.26 mV.
+
 A coarse-then-fine drift sweep lost its trip point
    To save CPU time the drift bench's sweeps were split into a coarse sweep and a fine one of 2 mV
    around its crossing, which took a slow_cold run from 31 to 15 CPU seconds. At REF 0.75 V the fine

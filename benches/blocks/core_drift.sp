@@ -17,14 +17,16 @@ xwire_trimp TRIMP 0 cparasitic c=2f
 xwire_trimn TRIMN 0 cparasitic c=2f
 
 * code and half-step unit, set by alter so that no reset is needed between analyses
+* The bits are taken from the code plus half a unit, because the solved CODE node can sit a hair
+* below its integer, and floor() would then turn code 30 into 29 with T0 at twice VDD.
 vcode CODE 0 32
 vhalfset HALFSET 0 1
-bt0 T0 0 v=v(vdd)*(v(code)-2*floor(v(code)/2))
-bt1 T1 0 v=v(vdd)*(floor(v(code)/2)-2*floor(v(code)/4))
-bt2 T2 0 v=v(vdd)*(floor(v(code)/4)-2*floor(v(code)/8))
-bt3 T3 0 v=v(vdd)*(floor(v(code)/8)-2*floor(v(code)/16))
-bt4 T4 0 v=v(vdd)*(floor(v(code)/16)-2*floor(v(code)/32))
-bt5 T5 0 v=v(vdd)*(floor(v(code)/32)-2*floor(v(code)/64))
+bt0 T0 0 v=v(vdd)*(floor(v(code)+0.5)-2*floor((v(code)+0.5)/2))
+bt1 T1 0 v=v(vdd)*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
+bt2 T2 0 v=v(vdd)*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
+bt3 T3 0 v=v(vdd)*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
+bt4 T4 0 v=v(vdd)*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
+bt5 T5 0 v=v(vdd)*(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64))
 bhalf HALF 0 v=v(vdd)*v(halfset)
 
 * circuit temperature, read back beside each figure

@@ -82,7 +82,7 @@ rework and is listed in `signoff/pending` (comparator_rail_recovery).
 | drawn comparator, INP to a kit buffer's output at 20 mV overdrive past the trip point, worse edge | at most 5 ns | 4.46517 ns | slow_cold vref=0.65, extracted | met |
 | rising trip point minus REF of the drawn comparator and trim DAC after a 6-bit search, fixed-seed mismatch samples | at least -4, at most 4 mV | 0.832548 mV | typical vref=0.75 sample 5, extracted | met |
 | rising trip point minus REF of the drawn comparator and trim DAC, code searched at one end of 1.08 to 1.32 V and -40 to 85 C and held at the other three | at least -4, at most 4 mV | 2.36301 mV | slow_cold vref=0.75, extracted | met |
-| trip drift as trip_drift, fixed-seed mismatch samples | at least -4, at most 4 mV | 3.37098 mV | typical vref=0.65 sample 7, extracted | met |
+| trip drift as trip_drift, fixed-seed mismatch samples | at least -4, at most 4 mV | 2.26292 mV | typical vref=0.65 sample 6, extracted | met |
 | rising minus falling trip point of the drawn comparator and trim DAC after the search, fixed-seed mismatch samples | at most 0.5 mV | 6.79e-05 mV | fast_hot vref=0.75 sample 1, extracted | met |
 
 | cell | DRC | LVS | area | extracted wiring |
