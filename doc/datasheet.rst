@@ -173,9 +173,9 @@ Electrical characteristics
      - core run, core_drift, extracted
    * - Trip point minus REF, code held from another end of supply and temperature
      - 8 mismatch samples at typical, REF 0.65 and 0.75 V
-     - -2.49 mV
+     - -1.55 mV
      -
-     - 3.37 mV
+     - 2.26 mV
      - core run, core_drift, extracted
    * - Offset before trim
      - nominal devices
@@ -433,19 +433,17 @@ as well as the drift.
      - 1.64 mV
    * - trip_drift_mismatch
      - 8 fixed-seed mismatch samples at typical, REF 0.65 and 0.75 V
-     - -2.49 to 3.37 mV
-     - 3.37 mV at REF 0.65 V, sample 7
-     - 0.63 mV
+     - -1.55 to 2.26 mV
+     - 2.26 mV at REF 0.65 V, sample 6
+     - 1.74 mV
 
 The worst drift stays inside the 4 mV window, so no recalibration is needed while the supply and
 the temperature move within the operating range. At least 1.64 mV of the window is left on
-nominal devices and 0.63 mV on the mismatch samples. A recalibration (a new reset) searches the
+nominal devices and 1.74 mV on the mismatch samples. A recalibration (a new reset) searches the
 code again at the present supply and temperature and restores the full margin.
 
-In three of the 22 runs one operating point of a search converged only by ngspice's transient
-fallback, which signoff notes (typical at REF 0.75 V, and samples 3 at REF 0.65 V and 8 at
-REF 0.75 V). Their worst figures are 1.45, -1.48 and -0.49 mV, and the worst figures above come
-from other runs.
+Every operating point of the searches converges without ngspice's transient fallback in all 22
+runs.
 
 The trim step grows with the supply and the temperature. The table gives the mean step over the
 63 steps at each end and the largest over the smallest (step_spread). On nominal devices the step
@@ -632,13 +630,11 @@ Secondary stage under HBM
 -------------------------
 
 During a zap the pad's current divides between the primary devices and the rppd of the secondary
-stage, which passes its share through PADP to MN1 and MN2. The hbm bench reads the rppd's current on
-a replica of the secondary whose four pins follow the pad's PAD, PADP, VDD and VSS through controlled
-sources, so the figure does not depend on device names, holds when the secondary is simulated from
-its extracted layout, and needs no probe in ``cells/cotter_guard.spice``. The table below was made
-with the earlier zero-volt probe between the pad and the secondary's PAD pin, and the replica gives
-the same 6.70 and 6.57 mA at typical (``signoff sim benches/crossings/cotter_guard_crossings.toml hbm
---corner typical``).
+stage, which passes its share through PADP to MN1 and MN2. The hbm bench divides the voltage from
+the pad to PADP by the resistance of a replica rppd of the same size (w=2u l=1.67u b=0), which the
+bench feeds 6 mA at the same corner. The netlist of the IP carries no probe, and the figure does not
+depend on device names, so it holds when the secondary is simulated from its extracted layout. The
+figures at slow_cold are within 0.02% of those read earlier on a zero-volt probe in series with the rppd.
 
 .. list-table:: Peak current through the rppd, 2 kV HBM into the unpowered pad (``signoff sim signoff/cotter_guard.toml hbm --corner slow_cold,typical,fast_hot --samples 0``, extracted)
    :header-rows: 1

@@ -43,10 +43,11 @@ def run(name, bench, edits=(), **params):
         assert count == 1, f"stand-in has no parameter {key}"
     (folder / "stand_in.spice").write_text(stand_in)
 
-    # point the deck at the stand-in and the built logic
-    harness = (ROOT / "benches/harness.inc").read_text().replace("$ROOT", str(ROOT))
-    (folder / "harness.inc").write_text(harness)
-    shutil.copy(ROOT / "benches/overshoot_drive.inc", folder)
+    # copy the benches' includes, pointed at the built logic
+    for include in (ROOT / "benches").glob("*.inc"):
+        (folder / include.name).write_text(include.read_text().replace("$ROOT", str(ROOT)))
+
+    # point the deck at the stand-in
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     deck = deck.replace("../cells/cotter_guard.spice", "stand_in.spice")
     deck = deck.replace("../../cells/input_mux_wells.spice", str(ROOT / "cells/input_mux_wells.spice"))
@@ -178,13 +179,41 @@ def main():
     code, figures = run("overshoot_cut_short", "overshoot", abort_at="100n")
     expect("overshoot cut short fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
 
-    # hbm: the zap into 2 ohm to VSS in parallel with 500 ohm through the secondary, with a 1 ohm rail
-    # in ND mode; the higher of PADP's and INP's fractions of the pad sets the gate figure
-    print("hbm, PADP at 0.5 of the pad and INP at 0.3, then swapped, then PADP or the run missing")
-    load = 1 / (1 / 2.0 + 1 / 500.0)
-    for name, padp, inp in [("hbm_padp", 0.5, 0.3), ("hbm_inp", 0.3, 0.5)]:
-        code, figures = run(name, "hbm", resd=2, rppd=500, rrail=1, padp_gain=padp, inp_gain=inp)
+    # overshoot, mixed-voltage: INP alone sets the two gate figures and PADP is printed beside them
+    print("overshoot_mv, PADP at 0.8 of the pad and INP at 0.6, then swapped, then PADP, INP or the run missing")
+    for name, padp, inp in [("overshoot_mv_padp", 0.8, 0.6), ("overshoot_mv_inp", 0.6, 0.8)]:
+        code, figures = run(name, "overshoot_mv", padp_gain=padp, inp_gain=inp, rpad_ref="1meg")
         expect(f"{name} runs", code == 0, f"exit {code}")
+        expect(f"{name} INP above VDD", near(figures.get("above_vdd_v"), inp * 2.2 - 1.2, 0.01),
+               figures.get("above_vdd_v"))
+        expect(f"{name} INP below VSS", near(figures.get("below_vss_v"), inp, 0.01), figures.get("below_vss_v"))
+        expect(f"{name} PADP above VDD", near(figures.get("padp_above_vdd_v"), padp * 2.2 - 1.2, 0.01),
+               figures.get("padp_above_vdd_v"))
+        expect(f"{name} PADP below VSS", near(figures.get("padp_below_vss_v"), padp, 0.01),
+               figures.get("padp_below_vss_v"))
+        expect(f"{name} REF hold", near(figures.get("ref_hold_mv"), 1.70 * 1000 / 1001, 0.02),
+               figures.get("ref_hold_mv"))
+        expect(f"{name} REF shift", near(figures.get("ref_shift_mv"), 1.70 * 1000 / 1001, 0.02),
+               figures.get("ref_shift_mv"))
+    code, figures = run("overshoot_mv_no_padp", "overshoot_mv", edits=[("bpadp PADP", "bpadp PADQ")])
+    expect("overshoot_mv without PADP fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
+    code, figures = run("overshoot_mv_no_inp", "overshoot_mv",
+                        edits=[("binp INP", "binp INQ"), ("v(INP) > v(TRIP)", "v(INQ) > v(TRIP)")])
+    expect("overshoot_mv without INP fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
+    code, figures = run("overshoot_mv_cut_short", "overshoot_mv", abort_at="100n")
+    expect("overshoot_mv cut short fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
+
+    # hbm: the zap into 2 ohm to VSS, with a 1 ohm rail in ND mode; the higher of PADP's and INP's
+    # fractions of the pad sets the gate figure, and the rppd's current is the pad-to-PADP voltage over
+    # the replica, 300 ohm a square for 1.67/2 squares
+    print("hbm, PADP at 0.5 of the pad and INP at 0.3, then swapped, then PADP, the replica or the run missing")
+    load = 2.0
+    replica = 300 * 1.67 / 2
+    for name, padp, inp in [("hbm_padp", 0.5, 0.3), ("hbm_inp", 0.3, 0.5)]:
+        code, figures = run(name, "hbm", resd=2, rrail=1, padp_gain=padp, inp_gain=inp)
+        expect(f"{name} runs", code == 0, f"exit {code}")
+        expect(f"{name} replica", near(figures.get("rppd_ohm"), replica, 0.005 * replica),
+               (figures.get("rppd_ohm"), round(replica, 2)))
         for mode, peak in [("ns", hbm_peak(load)), ("nd", hbm_peak(load + 1.0))]:
             expect(f"{name} {mode} peak", near(figures.get(f"{mode}_peak_a"), peak, 0.01 * peak),
                    (figures.get(f"{mode}_peak_a"), round(peak, 4)))
@@ -192,14 +221,16 @@ def main():
                    (figures.get(f"{mode}_pad_v"), round(peak * load, 4)))
             expect(f"{name} {mode} gate", near(figures.get(f"{mode}_gate_v"), 0.5 * peak * load, 0.005 * peak * load),
                    (figures.get(f"{mode}_gate_v"), round(0.5 * peak * load, 4)))
-            rppd_ma = 1000 * peak * load / 500
+            rppd_ma = 1000 * (1 - padp) * peak * load / replica
             expect(f"{name} {mode} rppd", near(figures.get(f"{mode}_rppd_ma"), rppd_ma, 0.01 * rppd_ma),
                    (figures.get(f"{mode}_rppd_ma"), round(rppd_ma, 3)))
         expect(f"{name} nd rail", near(figures.get("nd_rail_v"), hbm_peak(load + 1.0), 0.01),
                figures.get("nd_rail_v"))
-    code, figures = run("hbm_no_padp", "hbm", edits=[("bpadp PADP", "bpadp PADQ")], resd=2, rppd=500, rrail=1)
+    code, figures = run("hbm_no_padp", "hbm", edits=[("bpadp PADP", "bpadp PADQ")], resd=2, rrail=1)
     expect("hbm without PADP fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
-    code, figures = run("hbm_cut_short", "hbm", resd=2, rppd=500, rrail=1, abort_at="300n")
+    code, figures = run("hbm_no_replica", "hbm", resd=2, rrail=1, rsheet=1e-6)
+    expect("hbm with a shorted replica fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
+    code, figures = run("hbm_cut_short", "hbm", resd=2, rrail=1, abort_at="300n")
     expect("hbm cut short fails", code != 0 and not figures, f"exit {code}, {sorted(figures)}")
 
     # function: a clean part receives every bit; a trip point 33 mV up loses the four small ones

@@ -1,5 +1,4 @@
 * behavioural stand-in for testing the bench measurements
-.param mixed_voltage=0 rppd=1e12
 
 * The trip point is REF + offset - step*(code - 31.5), plus half a step while
 * SEL_REF is high. OUT follows through a digital buffer with known delays, which
@@ -41,22 +40,16 @@ rpad_supply PAD VDD {rpad_vdd}
 rpad_ref PAD REF {rpad_ref}
 rref REF VSS 1e9
 
-* discharge paths: primary to VSS, rail clamp, and the secondary
+* discharge paths: primary to VSS and rail clamp
 resd PAD VSS {resd}
 rclamp VDD VSS {rrail}
-xsecondary PAD PADP VDD VSS esd_secondary
 
 * end the transient at abort_at
 babort ABORT VSS v = time > abort_at ? sqrt(-1) : 0
 rabort ABORT VSS 1k
 .ends cotter_guard
 
-* The secondary's resistor ends on VSS, so a bench that reads its current on a replica of the
-* secondary finds the pad voltage over rppd.
-.subckt esd_secondary PAD PADP VDD VSS
-rrppd PAD VSS {rppd}
-.ends esd_secondary
-
-.subckt esd_secondary_mv PAD PADP VDD VSS
-rrppd PAD VSS {rppd}
-.ends esd_secondary_mv
+* the kit's rppd as a plain resistor of rsheet ohm a square
+.subckt rppd 1 2 bn w=0.5u l=0.5u b=0 rsheet=300
+rbody 1 2 {rsheet*(b+1)*l/w}
+.ends rppd
