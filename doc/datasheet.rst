@@ -758,8 +758,9 @@ schematic).
 Within the core, the DAC's 63 units carry 18.75 uA in all, measured with the DAC's outputs held at
 the balance voltages (``make yield``, nominal runs, i_dac_ua of model_parameters). They draw it
 from VDD through the mirror XM4 and XM5, so about 91 uA with INP at VSS is left for the tail, the
-second stage and the bias chain. No run measures these three apart. By its size, 30 of the tail's 80
-units of 1 um on the same NBIAS, the second stage's sink carries about 3/8 of the tail's current.
+second stage and the bias chain. No run measures these three apart. The second stage's sink is 30
+units against the tail's 80 on the same NBIAS, but its drain sits higher than the tail's, so it
+carries more than 3/8 of the tail's current.
 
 The limit applies at typical and 27 C only, and the core's own supply rises with fast transistors
 and heat.

@@ -345,18 +345,24 @@ at slow_cold, fast_hot and the crossings with REF 0.65 and 0.75 V.
      - In the mixed-voltage variant the kit's gate and channel limits bind MN1, MN2 and the mux's
        pad-side devices with the pad held 1 V above VDD.
      - serious
-     - Not built; the variant is listed in signoff/pending.
-     - None yet.
+     - MN1 and MN2 of esd_secondary_mv are sg13_hv_nmos. In input_mux_mv an NMOS with its gate on VDD
+       (XMPC) stands before the switched NMOS, and the pad PMOS XMPF before the switched PMOS, so
+       NPAD stays near VDD and no lv device sees the whole pad voltage. PG, the gate of XMPF, is
+       pulled down through rhigh, so no N+ area or lv drain sits on it (doc/failures.rst).
+     - Rows rating_lv, rating_hv, rating_nplus and rating_pplus of the variant's run
+       (``benches/rating.py``, every MOS device of the pad in three held states).
    * - 36
      - In the variant a pad held above VDD through calibration can read low when DONE rises.
      - serious
-     - Not built; listed with the variant.
-     - None yet.
+     - A pull-up (XMUE and XMU), on while SEL_REF is low and PG is high, brings INP to VDD once the
+       pad PMOS has turned off.
+     - Row out_held_high of the variant's run, at slow_cold and fast_hot, REF 0.75 V.
    * - 37
      - The plan budgeted 62 uA of supply current against 93.2 uA measured; a second stage and faster
        recovery bought with tail current would pass 120 uA.
      - minor
-     - Recovery is bought with the clamps, not tail current; the second stage takes 3/8 of the tail.
+     - Recovery is bought with the clamps, not tail current; the second stage's sink is 30 units against
+       the tail's 80.
        The budget is rebuilt from the measured figure in the datasheet.
      - Row supply_current of ``signoff run signoff/cotter_guard.toml``.
    * - 38
