@@ -17,7 +17,15 @@ XMPC PADP VDD NPAD VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p
 XMPF PADP PG NPAD PADP sg13_lv_pmos w=32u l=0.13u ng=16 ad=6.08p pd=38.1u as=6.68p ps=42.7u $ well on PADP; twice the base's PMOS, since three PMOS now stand in series and only they pass REF's range at 1.08 V
 
 * gate tracking: PG follows PADP once the pad is above VDD, so XMPF turns off
-XMPT PG VDD PADP PADP sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ps=23.6u ad=3.04p pd=19u $ wide, so it overcomes the pull-down a few hundred mV over VDD, before INP passes 1.6 V, and lifts PG within a 1 ns pad edge
+XMPT PG VDD PADP PADP sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ps=23.6u ad=3.04p pd=19u $ gate on VDD, wide, so it lifts PG within a 1 ns pad edge to VDD + 1 V
+XMPT2 PG GT PADP PADP sg13_hv_pmos w=1.2u l=0.45u as=0.41p ps=3.08u ad=0.41p pd=3.08u $ gate one threshold below VDD, so it lifts PG from about VDD on at every corner; a twentieth of XMRD's density, so it passes little with the pad at VDD; thick oxide for 2.32 V to GT
+XMRD GT GT VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 $ reference diode for XMPT2, thick oxide to match it
+XRT1 GT RT1 VSS rhigh w=0.5u l=103u b=0 $ six segments make about 2 Mohm, a few tenths of a uA from VDD
+XRT2 RT1 RT2 VSS rhigh w=0.5u l=103u b=0
+XRT3 RT2 RT3 VSS rhigh w=0.5u l=103u b=0
+XRT4 RT3 RT4 VSS rhigh w=0.5u l=103u b=0
+XRT5 RT4 RT5 VSS rhigh w=0.5u l=103u b=0
+XRT6 RT5 VSS VSS rhigh w=0.5u l=103u b=0
 XRG1 PG RG1 VSS rhigh w=0.5u l=103u b=0 $ three segments make about 1 Mohm, which the pad drives only while it is above VDD; poly puts no junction on PG, which sits 1 V over VDD
 XRG2 RG1 RG2 VSS rhigh w=0.5u l=103u b=0
 XRG3 RG2 VSS VSS rhigh w=0.5u l=103u b=0
@@ -34,7 +42,7 @@ XMPS MPAD SEL_REF VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XMUE PUP SEL_REF VDD VDD sg13_lv_pmos w=1u l=0.13u $ off while SEL_REF is high, so calibration sees REF alone
 XMU PUP PG INP VSS sg13_hv_nmos w=1u l=0.45u $ thick oxide for its gate on PG; brings INP to VDD once the pad PMOS has turned off
 
-* estimated well junctions and wires
+* estimated well junctions, fixed capacitances at 0 V as in the base, and wires
 XWPADP PADP VSS cparasitic c=25f
 XWNPAD NPAD VSS cparasitic c=25f
 XWREF REF VSS cparasitic c=15f

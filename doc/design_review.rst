@@ -16,7 +16,12 @@ comparator a second stage (XM6 into the sink XM7) and the swing clamps XM12 and 
 come from a review of the drawn core, the model and the logic, run with the inner nodes saved, and
 from a review of the plan for the rework and the mixed-voltage variant. Rows 39 and 40 come from a
 fresh review of the reworked comparator and its bias on the schematic, before it was drawn, worked
-at slow_cold, fast_hot and the crossings with REF 0.65 and 0.75 V.
+at slow_cold, fast_hot and the crossings with REF 0.65 and 0.75 V. Rows 41 to 48 come from a review
+of the reworked comparator as landed, with its fresh-clone CI run, and rows 49 to 53 from a review of
+the plan for the mixed-voltage variant, with small runs of the landed mux. The variant's rows name
+``signoff run signoff/cotter_guard.toml -D variant=mixed_voltage``, in which esd_secondary_mv and
+input_mux_mv are schematics with estimated wires and the comparator and trim DAC are extracted
+(capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -387,3 +392,114 @@ at slow_cold, fast_hot and the crossings with REF 0.65 and 0.75 V.
        mismatch samples at fast_hot and REF 0.65 V found no hysteresis.
      - Row trip_hysteresis of ``signoff run signoff/cotter_core.toml``: ``core_trip.sp`` sweeps back
        down through the trip point, at fast_hot over 8 samples and REF 0.65 and 0.75 V.
+   * - 41
+     - The second stage is not a ratioed copy of the mirror: XM6 is 3.4 um / 0.13 um against the
+       mirror's 12 um / 0.25 um, so the balance follows a short-channel threshold, and TRIMN sits
+       10 to 67 mV below TRIMP at the trip point.
+     - minor
+     - None in this design. An XM6 built from the mirror's own fingers cut the drift to about
+       0.5 mV on the schematic but slowed the rise from VSS by about 0.8 ns, which the variant spends
+       first.
+     - Rows trip_drift and trip_drift_mismatch of ``signoff run signoff/cotter_core.toml``.
+   * - 42
+     - The fall from VDD at code 63 takes 4.47 ns extracted at slow_cold and REF 0.65 V, because
+       TAIL rises with the pad at VDD and turns XM2 off; code 63 needs a pair offset of about
+       -45 mV, over 12 sigma.
+     - minor
+     - None; the 5 ns limit holds with 11% margin there. It stands in signoff/pending as
+       comparator_rail_recovery.
+     - Row core_delay of ``signoff run signoff/cotter_core.toml``, codes 0 to 63 from each rail.
+   * - 43
+     - Supply current has 8% margin at typical (110.2 uA) and reaches 184 uA at fast_hot, REF
+       0.75 V.
+     - minor
+     - The variant adds one static current from VDD, about 0.3 uA into the reference of its tracking
+       PMOS (XMRD), since a gate on VDD alone let INP pass 1.6 V (row 51). With the pad above VDD the
+       tracking network is fed from the pad, and the pull-up carries no current once INP is at VDD.
+     - Row supply_current on both variants; row pad_into_vdd of the variant, which also takes any
+       change of the VDD current as the pad goes above VDD.
+   * - 44
+     - Device comments stated operating figures that are not what runs (XM7 "3/8 of the tail",
+       XM12 and XM13 "near TRIMP", leakages, taus and HBM levels in the ESD cells).
+     - minor
+     - Each comment gives the sizing reason only; the figures are in the datasheet with their runs.
+     - The cells' comments.
+   * - 45
+     - A 0 V probe between the primary and the secondary sat in ``cells/cotter_guard.spice``, an
+       ideal source between the IP's blocks.
+     - minor
+     - The probe is gone. The hbm bench divides the voltage from the pad to PADP by the resistance of
+       a replica rppd of the same size, fed 6 mA at the same corner.
+     - ``hbm.ns_rppd_ma`` and ``hbm.nd_rppd_ma``, within 0.02% of the probe's figures at slow_cold.
+   * - 46
+     - Unmet or partial items that no list named: the 30-minute CI aim, extraction that is
+       capacitance only, the ESD benches at the crossings, every case where the mux misses its
+       settling budget, and search decisions of the drift bench resting on ngspice's transient
+       fallback.
+     - minor
+     - doc/ci_time.rst gives the wall time against the 30-minute aim and signoff/pending lists the
+       miss. The tables say that extraction is capacitance only. ``make crossings`` runs the
+       overshoot, leakage, hbm and secondary benches, and every figure meets its limit
+       (doc/crossings.rst). input_mux_settle_budget names every corner, crossing and branch. The
+       drift bench took its trim bits from a solved code node that could settle just below its
+       integer, so a trial code could run as the code below with one gate overdriven. It now
+       rounds the code, and no operating point falls back to a transient.
+     - The pending list, doc/crossings.rst and the notes of ``signoff run
+       signoff/cotter_core.toml``.
+   * - 47
+     - The mux's well junctions are fixed capacitors, so an undershoot finds no forward diode from
+       the PADP well to the substrate, and a floating well would rest on that junction.
+     - minor
+     - The variant has no floating well: XMPF's well is on PADP as in the base and XMPP1's on NPAD.
+       Both variants keep the wells as fixed capacitances at 0 V, because the kit's well diode
+       stopped the transients with a timestep too small near 0 V; the overshoot figures leave out
+       the well's forward current.
+     - None; ``cells/input_mux_wells.spice`` and the variant's mux say so.
+   * - 48
+     - The set-up was not two commands: neither ``make demo`` nor ``make check`` installed anything,
+       and the README's sign-off sentence named the wrong last line.
+     - minor
+     - ``tools/install.sh`` installs what is missing and stops on what no package gives. ``.ci/run``
+       and the README's first command run it. The README names each run's SIGNOFF line.
+     - ``.ci/run``.
+   * - 49
+     - A pad-branch PMOS with its well on VDD costs 0.53 ns at slow_cold and REF 0.65 V from body
+       effect.
+     - serious
+     - XMPF's well stays on PADP. PG, its gate, follows PADP once the pad is a few hundred mV above
+       VDD (XMPT). A pad edge couples into PG through XMPF's gate, so a 600 fF capacitor (XMGK) holds
+       it near VSS; without it the rise from VSS took 14.8 ns (doc/failures.rst).
+     - Rows delay and delay_ref_range of the variant's run.
+   * - 50
+     - In calibration with the pad at VDD + 1 V, a single PMOS from PADP to a middle node shunted
+       to VSS sees the whole 2.32 V, and so does the switched NMOS.
+     - serious
+     - The front stage (XMPC with its gate on VDD, and XMPF) holds NPAD near VDD, and the
+       T-switch (XMPN1, XMPP1, XMPN2, XMPP2, XMPS) switches NPAD to INP as in the base.
+     - Rows rating_lv, rating_hv, rating_nplus and rating_pplus of the variant's run.
+   * - 51
+     - A pull-up held on while PADP is above VDD breaks the search, and INP above VDD + abs(Vtp)
+       opens the off reference PMOS; between VDD and the level where PG follows, INP follows the pad.
+     - serious
+     - The pull-up is on only while SEL_REF is low (XMUE) and PG is high (XMU, thick oxide). It
+       brings INP back to VDD within one clock after SEL_REF falls with the pad held high. A small
+       thick-oxide PMOS (XMPT2), whose gate sits one threshold below VDD on a diode-connected
+       reference, lifts PG from about VDD on at every corner, so INP stays under 1.6 V; a gate on
+       VDD alone let INP reach 1.76 V at slow_cold and 1.32 V (doc/failures.rst).
+     - Rows out_held_high, receiver_gate_held and pull_up_level of the variant's run; the
+       calibration rows on the variant.
+   * - 52
+     - An undershoot puts more than 1.6 V on an NMOS with its gate on VDD, and the held modes never
+       see it.
+     - minor
+     - None; the overshoot waveforms are a mode of the rating bench whose worst figure and time over
+       the limit are printed for each class.
+     - ``rating.lv_overshoot_v`` and ``rating.lv_overshoot_ns`` of the variant's run.
+   * - 53
+     - "The pad at VDD + 1 V through power-up" puts more than 2 V on a gate-on-VDD device while VDD
+       is near 0.
+     - minor
+     - The pad is held at VDD + 1 V from before the reset release with VDD settled, and at 1.5 V
+       while VDD ramps.
+     - Rows out_held_high and rating_lv (its ramp state) of the variant's run, and rows
+       gate_tracking and gate_release, whose bench ramps VDD in 20 us with the pad at 1.5 V.

@@ -205,13 +205,21 @@ The variant's top level picked the base cells
    subcircuit that either branch of the ``.if`` names, so each variant file includes the other
    variant's cells, unused.
 
-INP followed the pad to 1.68 V a little above VDD
-   With a 1 um tracking PMOS (XMPT) against a 6 uA pull-down, PG only rose once the pad was about
-   0.45 V above VDD. Between VDD and that level XMPF still conducted, and a DC sweep of the pad put
-   INP, the receiver's gate, at 1.675 V at fast_hot and 1.655 V at typical, over the 1.6 V of the
-   kit's lv devices, with up to 84 uA from the pad through the off reference PMOS into VSS. XMPT is
-   now 8 um and the pull-down about 1 uA, so PG rises a few hundred mV over VDD, and the same sweep
-   gives at most 1.54 V at any corner (SEL_REF low, pad from 0 to 2.4 V in 10 mV steps).
+INP followed the pad past 1.6 V a little above VDD
+   While the pad is selected and a little above VDD, XMPF still conducts until PG follows PADP, and
+   INP, the receiver's gate, follows the pad. Three attempts were made. With a 1 um tracking PMOS
+   (XMPT, gate on VDD) against a 6 uA pull-down, a DC sweep of the pad put INP at 1.675 V at
+   fast_hot, over the 1.6 V of the kit's lv devices, with up to 84 uA from the pad through the off
+   reference PMOS into VSS. An 8 um XMPT against about 1 uA gave at most 1.54 V at the corners' own
+   supplies, but the row receiver_gate_held, which sweeps at 1.08 and 1.32 V, found 1.76 V at
+   slow_cold and 1.32 V in the first fresh-clone run of both variants: XMPT turns on at VDD plus its
+   threshold, which is near 0.45 V in slow silicon at -40 C. A small thick-oxide PMOS (XMPT2) now
+   lifts PG too, with its gate on GT, the drain of a diode-connected thick-oxide PMOS (XMRD) that
+   2 Mohm of rhigh biases from VDD. GT sits one threshold below VDD, so XMPT2 conducts from about
+   VDD on at every corner, and at a twentieth of XMRD's current density it draws only 10 to 40 nA
+   from the pad at VDD. The sweep now gives at most 1.54 V at typical and 1.32 V, and 1.50 V at
+   slow_cold and 1.32 V. The reference draws about 0.3 uA from VDD, the one static current that the
+   variant adds.
 
 The rise from VSS took 14.8 ns
    The first cut's delay bench at slow_cold and REF 0.65 V took 14.8 ns from VSS to 20 mV past the
@@ -283,6 +291,12 @@ Edges from a rail were slower than the delay bench's steps
    4.0 to 4.2 ns), the 30-unit sink with the minimum-length PMOS (4.47 ns, the fall from VDD at code
    63, 3.84 ns at code 47 and 3.46 ns or less elsewhere), and the wider PMOS above (3.96 ns, reverted for its drift). The second is kept, and the
    4.0 ns aim stays open in signoff/pending.
+
+The two variants' flows ran in one folder
+   ``make check`` runs both variants of cotter_guard at the same time, and each runs the flow bench,
+   which emptied and used ``build/flow``. In the first fresh-clone run the base's flow failed in
+   detailed routing while the variant's passed. The script now works in ``flow`` inside signoff's
+   run folder of the bench when there is one.
 
 Calibration logic flow
 ----------------------

@@ -26,6 +26,8 @@ The flow's log is ``build/flow/flow.log``, and its results, reports and logs are
 fails, the script prints the end of the log and exits with status 1. The same script is the
 command bench ``flow`` of ``signoff/cotter_guard.toml``, so ``signoff run`` (in ``make check``)
 judges the three figures against the rows flow_setup_slack, flow_hold_slack and flow_violations.
+Under signoff the script works in ``flow`` inside the bench's run folder instead, because
+``make check`` runs both variants, and so two flows, at the same time.
 To run that bench alone, use ``signoff sim signoff/cotter_guard.toml flow``.
 
 .. list-table:: Files

@@ -3,8 +3,11 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=build/flow
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
+
+# Work in signoff's own run folder where there is one, since the two variants' runs call the flow
+# at the same time.
+work=$(cd "$root" && realpath -m "${SIGNOFF_DIR:-build}/flow")
 
 # check the tools
 for command in yosys openroad; do
@@ -20,7 +23,7 @@ mkdir -p "$work"
 # run the flow to the finished design
 echo "running the flow in $work"
 start=$(date +%s)
-if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$root/$work" \
+if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         NUM_CORES=1 finish > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log"
     echo "flow failed: see $work/flow.log"

@@ -23,7 +23,9 @@ input to the pad. It runs from 1.08 to 1.32 V, -40 to 85 C, with REF from 0.65 t
 ## Results
 
 The secondary stage, the mux, the comparator and the trim DAC are drawn by `layout/core.py` and
-every whole-circuit figure below comes from their extracted layout. The primary devices, the rail
+every whole-circuit figure of the base below comes from their extracted layout. Extraction gives
+capacitance only, so "extracted" in the tables means the drawn cells with their wiring capacitance
+and no wiring resistance. The primary devices, the rail
 clamp and the output buffer stay schematic, because they belong to the pad ring. signoff marks a
 row "met on the schematic" while any cell of the run is schematic, so the tables say which cells
 were extracted. The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
@@ -251,6 +253,43 @@ The rail clamp holds on through an HBM decay, so a supply ramp faster than about
 the clamp then draws a few uA at most of the corners, but up to 340 uA during the ramp with fast
 transistors at 85 C, 1.08 V and high-resistance passives. Calibrate only after VDD has settled
 (`benches/blocks/clamp_powerup.sp`, figures from `make crossings` in doc/crossings.rst).
+
+### Mixed-voltage variant
+
+The variant ties the gate of the secondary's upper NMOS (MN1) to VSS, so nothing clamps PADP above
+VDD and no current flows from the pad into VDD. Use it where the pad sees a higher level than VDD,
+for example 1.8 V signalling, or is driven while VDD is off. Its pins, calibration and timing are
+those of the base. signoff runs it with `-D variant=mixed_voltage`, and a bench at one corner with
+`make delay CORNER=slow_cold VARIANT=mixed_voltage`. The top level `cells/cotter_guard.spice` picks
+the cells by the parameter `mixed_voltage`, which `cells/variant_base.spice` or
+`cells/variant_mixed_voltage.spice` sets.
+
+| state | pad level |
+|---|---|
+| VDD 1.08 to 1.32 V, normal operation or calibration | up to VDD + 1 V, indefinitely |
+| VDD off or ramping | up to 1.5 V |
+
+In esd_secondary_mv, MN1 and MN2 are thick-oxide NMOS (sg13_hv_nmos), since with the pad 1 V above
+VDD both see 2.08 to 2.32 V from gate to drain, past the 1.6 V of the kit's lv devices, and a stack
+with a gate on VDD would fail with VDD off. Both conduct only once PADP falls below VSS.
+
+In input_mux_mv the pad branch passes PADP up to about VDD and no further. An NMOS with its gate on
+VDD (XMPC) and the PMOS XMPF feed the middle node NPAD, and the base's T-switch follows from NPAD
+to INP. XMPF's gate, PG, is held near VSS by 1 Mohm of rhigh and a 600 fF capacitor. Two PMOS lift
+it to PADP once the pad passes VDD, so XMPF turns off and NPAD stays near VDD: a small thick-oxide
+one (XMPT2) whose gate sits one threshold below VDD, on a diode-connected reference (XMRD and 2 Mohm
+of rhigh), and a wide one with its gate on VDD (XMPT) that follows a fast edge. A pull-up (XMUE,
+XMU) then holds INP at VDD while the pad is selected, and is off during calibration, so the search
+sees REF alone. The reference draws about 0.3 uA from VDD, the variant's only added static current.
+With the pad above VDD the pad drives a few uA into the rhigh pull-down and none into VDD.
+
+Once the pad returns below VDD, PG falls back to VSS within about 2 us. Until then XMPF is off, so a
+level near the trip point reaches INP more slowly, while a fall to VSS passes through the NMOS path
+at once. While the pad is selected and only a little above VDD, INP follows it until PG does, so
+the receiver's gate stays under 1.6 V in DC only by the margin in the table below. A rising edge to
+VDD + 1 V passes more to INP for about 2 ns before PG has followed it, as the overshoot row allows,
+and an undershoot puts more than 1.6 V on XMPC's gate for as long as it lasts, as it does on the
+base's pad-branch NMOS.
 
 ## Files
 
