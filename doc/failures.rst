@@ -202,8 +202,16 @@ The variant's top level picked the base cells
    (``signoff sim signoff/cotter_guard.toml overshoot -D variant=mixed_voltage`` printed the base's
    0.73 V at slow_cold). The default is gone, and the value comes only from
    ``cells/variant_base.spice`` or ``cells/variant_mixed_voltage.spice``. ngspice also needs every
-   subcircuit that either branch of the ``.if`` names, so each variant file includes the other
-   variant's cells, unused.
+   subcircuit that either branch of the ``.if`` names.
+
+The other variant's unused cells moved the mismatch samples
+   Each variant file first included the other variant's cells, unused, to satisfy that need. In the
+   first fresh-clone run of both variants the base's trip_error_mismatch moved from 0.91 to 1.92 mV
+   and final_code_mismatch from 25 to 23, with no change to the base's circuit. The unused
+   definitions draw mismatch numbers as ngspice reads them, so the base's fixed-seed samples
+   followed the variant's cells. With empty declarations of the other variant's cells in their
+   place, calibrate at fast_hot and REF 0.65 V over 8 samples gives exactly the figures of the
+   commit before the variant (-0.4558 to 0.5346 mV), and the nominal run does not move.
 
 INP followed the pad past 1.6 V a little above VDD
    While the pad is selected and a little above VDD, XMPF still conducts until PG follows PADP, and
