@@ -4,7 +4,9 @@ cotter-guard is a self-calibrating 1.2 V input pad for IHP SG13G2. An all-NMOS t
 network protects a continuous-time comparator that compares the pad with a reference pin (REF). At
 every reset release a small SAR engine connects REF to both comparator inputs, searches a 6-bit
 current trim until the rising trip point sits within 4 mV of REF, and then returns the comparator
-input to the pad. It runs from 1.08 to 1.32 V, -40 to 85 C, with REF from 0.65 to 0.75 V.
+input to the pad. It runs from 1.08 to 1.32 V, -40 to 85 C, with REF from 0.65 to 0.75 V. A
+mixed-voltage variant ties the gate of the secondary's upper NMOS to VSS, so the pad may sit up to
+1 V above VDD (section "Mixed-voltage variant" under "Using the pad").
 
 ```
           esd_primary            esd_secondary             input_mux          comparator
@@ -66,6 +68,61 @@ and REF 0.65 V), against 3.48 ns for the 20 mV steps.
 | smallest step of the Verilog-A model's 64-code transfer over its mean step | at least 0.5 of the mean step | 0.87446 of the mean step | slow_cold, core extracted | met |
 | receiver gate from VSS, 2 kV HBM into the pad, NS mode | at most 1.5 V | 0.8536593 V | slow_cold, core extracted | stretch, met |
 | receiver gate from VSS, 2 kV HBM into the pad, ND mode | at most 1.5 V | 0.8286236 V | slow_cold, core extracted | stretch, met |
+
+### Mixed-voltage variant
+
+Figures of `signoff run signoff/cotter_guard.toml -D variant=mixed_voltage` in `make check`. Its
+own two cells, esd_secondary_mv and input_mux_mv, are schematics with estimated wires and well
+junctions, since they are not drawn yet (`signoff/pending`, mixed_voltage_variant), so signoff marks
+its rows "met on the schematic". The comparator and trim DAC are extracted as in the base, and
+esd_primary, rail_clamp and the kit buffer are schematic. The overshoot rows judge INP, the
+receiver's gate, because PADP follows the pad above VDD (2.08 to 2.32 V at its peak).
+
+| row | limit | base | variant | where, on the variant |
+|---|---|---|---|---|
+| received bits that differ from the pad pattern, typical corner and every corner | at most 0 bits | 0 | 0 | every corner |
+| rising trip point minus REF after power-up calibration | at least -4, at most 4 mV | 0.7105 | 0.7112 | typical vref=0.7 |
+| the same, fixed-seed mismatch samples | at least -4, at most 4 mV | 0.9071 | 0.8293 | typical vref=0.75 sample 2 |
+| 10 MHz clock cycles from reset release to calibration done | at most 16 cycles | 13.9931 | 13.993 | typical vref=0.65 |
+| trim code left by calibration | at least 1, at most 62 | 28 | 28 | slow_cold vref=0.65 |
+| the same, fixed-seed mismatch samples | at least 1, at most 62 | 25 | 25 | slow_cold vref=0.75 sample 4 |
+| pad to buffered output at 20 mV overdrive, worse edge | at most 5 ns | 3.758 | 3.935 | slow_cold |
+| the same at either end of the REF range | at most 5 ns | 3.996 | 4.198 | slow_cold vref=0.65 |
+| receiver gate above VDD, pad 1 V above VDD through 50 ohm, 1 ns edges | at most 0.9 V | 0.7400 | 0.6925 | slow_cold vdd=1.08 |
+| receiver gate below VSS, pad 1 V below VSS | at most 0.7 V | 0.5432 | 0.5579 | slow_cold vdd=1.32 |
+| pad current with the pad at VDD, 85 C and 1.32 V | at most 300 nA | 179.5 | 214.9 | fast_hot |
+| magnitude of the pad current with the pad at VSS, 85 C and 1.32 V | at most 300 nA | 96.75 | 15.50 | fast_hot |
+| VDD current after calibration, pad at either rail | at most 120 uA | 110.38 | 110.72 | typical |
+| receiver gate from VSS, 2 kV HBM, NS mode (stretch) | at most 1.5 V | 0.8537 | 1.0277 | slow_cold |
+| receiver gate from VSS, 2 kV HBM, ND mode (stretch) | at most 1.5 V | 0.8286 | 0.9767 | slow_cold |
+| Verilog-A trip point against the transistors, worst code | at most 2 mV | 0.1409 | 0.1408 | slow_cold |
+| smallest step of the transistors' and the model's transfer over the mean step | at least 0.5 | 0.877, 0.874 | 0.877, 0.874 | slow_cold |
+
+The logic bench, the reset test and the flow are the same in both variants (0 failed checks, 0
+unknown outputs, 78.96 ns setup and 0.128 ns hold slack, 0 route violations). The variant's own
+rows:
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| change in VDD current as the pad goes from VDD to VDD + 1 V, 85 C and 1.32 V | at most 300 nA | 20.6 nA | fast_hot |
+| OUT samples low from DONE's rise to 550 ns after it, pad held at VDD + 1 V from before the reset release | at most 0 | 0 | slow_cold and fast_hot, vref=0.75 |
+| highest INP as a DC sweep holds the pad anywhere from VDD to VDD + 1 V | at most 1.6 V | 1.5353 V | typical vdd=1.32 |
+| worst VGS, VGD, VGB or VDS of an lv device: pad at VDD + 1 V in normal mode and calibration, VDD ramping with the pad at 1.5 V | at most 1.6 V | 1.4997 V (XMPC's VGD as the ramp starts) | slow_cold |
+| the same, hv devices | at most 3.0 V | 2.3198 V (the primary's XMF1, VGS) | fast_hot |
+| worst VDB or VSB of an N+ area off PAD and PADP, same states | at most 1.6 V | 1.4756 V | fast_hot |
+| worst VDB or VSB of a P+ area, same states | at most 1.6 V | 1.4753 V | fast_hot |
+| PADP minus the pad PMOS's gate, pad at VDD + 1 V after a 20 us VDD ramp with the pad at 1.5 V | at most 0.05 V | 0.00045 V | fast_hot |
+| INP from VDD with the pad at VDD + 1 V and selected | at most 20 mV | 0.134 mV | fast_hot |
+| the pad PMOS's gate 2 us after the pad returns from VDD + 1 V to VSS | at most 0.1 V | 0.0518 V | slow_cold |
+
+N+ areas on PAD and PADP see the pad's level, 2.08 to 2.32 V from the substrate with the pad 1 V
+above VDD, as the kit's own I/O pad diodes do, so the rating bench prints them and no row holds
+them. The bench's fourth mode, the locked overshoot waveforms, puts up to 1.81 to 1.95 V on an lv
+device (XMPP1's gate to drain as a 1 ns edge rises to VDD + 1 V, before PG follows) and keeps some
+lv device over 1.6 V for 51 to 52 ns of the 150 ns waveform, most of it XMPC's gate to source
+while the pad is held 1 V below VSS. The same mode on the base puts 1.81 to 1.95 V on its
+pad-branch devices for about 100 ns, since the base is not rated for a pad held above VDD
+(`signoff sim` of `benches/rating.py` with the base's cells, run once outside CI).
 
 ### Drawn core cells
 
@@ -160,7 +217,7 @@ Run these from the repository's root. The times are those of a fresh clone on th
 bash tools/install.sh   # installs what is missing, stops on what no package provides
 make demo               # the whole circuit at typical: calibration, then a pad ramp (about 45 s)
 make test               # the project's own tests on stand-ins with known answers (about 70 s)
-make check              # builds, tests, then signoff run on both configurations (about 15 min)
+make check              # builds, tests, then the three signoff runs side by side (about 23 min)
 ```
 
 `tools/install.sh` first looks for what no package provides: signoff, OpenVAF, OpenROAD, Yosys,
@@ -177,10 +234,10 @@ typical and prints the final code, the trip point and its error against REF, and
 that the search took. `make test` builds the logic and the compiled model and runs the tests in
 `tests/`. They use behavioural stand-ins whose answers are known, so they check the benches'
 measurements, the logic, the model bench, the flow's report reader and the yield tool, not the
-circuit. `make check` draws the core, runs the tests, and then runs `signoff run` on
-`signoff/cotter_guard.toml` and `signoff/cotter_core.toml` at the same time, so the
-single-threaded DRC, LVS and logic flow overlap the simulations. It takes about 15 minutes of wall
-time on 8 cores, about 90 CPU-minutes. `.ci/run` runs `tools/install.sh`, then `make check` with an
+circuit. `make check` draws the core, runs the tests, and then runs the three sign-off runs below
+at the same time, so the single-threaded DRC, LVS and logic flows overlap the simulations. It took
+22 minutes of wall time on 8 cores and about 150 CPU-minutes in a fresh-clone run of `.ci/run`
+(doc/ci_time.rst). `.ci/run` runs `tools/install.sh`, then `make check` with an
 empty HOME, and prints its own wall time and CPU minutes (user plus system time of every process it
 started). CI has 2 cores and 120 minutes, and `doc/ci_time.rst` gives the CPU time of every bench
 and check.
@@ -203,7 +260,8 @@ does not close them. CI prints them before it runs the check, and no release is 
 them stands.
 
 While you work on a circuit, run one bench at one corner, for example `make delay
-CORNER=slow_cold` or `make hbm CORNER=fast_hot`. The corners are typical, slow_cold and fast_hot.
+CORNER=slow_cold` or `make hbm CORNER=fast_hot VARIANT=mixed_voltage`. The corners are typical,
+slow_cold and fast_hot, and the variants base (the default) and mixed_voltage.
 
 ## Using the pad
 
@@ -286,7 +344,8 @@ With the pad above VDD the pad drives a few uA into the rhigh pull-down and none
 Once the pad returns below VDD, PG falls back to VSS within about 2 us. Until then XMPF is off, so a
 level near the trip point reaches INP more slowly, while a fall to VSS passes through the NMOS path
 at once. While the pad is selected and only a little above VDD, INP follows it until PG does, so
-the receiver's gate stays under 1.6 V in DC only by the margin in the table below. A rising edge to
+the receiver's gate stays under 1.6 V in DC by a margin of about 65 mV (row receiver_gate_held
+above). A rising edge to
 VDD + 1 V passes more to INP for about 2 ns before PG has followed it, as the overshoot row allows,
 and an undershoot puts more than 1.6 V on XMPC's gate for as long as it lasts, as it does on the
 base's pad-branch NMOS.
