@@ -354,10 +354,10 @@ base's pad-branch NMOS.
 
 | path | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block; `trim_dac.spice` is typed out by `tools/gen_trim_dac.py`, and `input_mux_wells.spice` holds the mux's well junctions, which extraction does not give |
+| cells/ | one hand-written SPICE subcircuit a block, with the mixed-voltage variant's `esd_secondary_mv.spice` and `input_mux_mv.spice`; `trim_dac.spice` is typed out by `tools/gen_trim_dac.py`, `input_mux_wells.spice` holds the base mux's well junctions, which extraction does not give, and `variant_base.spice` and `variant_mixed_voltage.spice` pick the top level's cells |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | model/ | Verilog-A model of the mux, comparator and trim DAC |
-| benches/ | whole-circuit benches of the sign-off, the model and logic benches, block benches under `benches/blocks/`, and the configurations of `make crossings`, `make yield` and `make datasheet` |
+| benches/ | whole-circuit benches of the sign-off, the variant's device rating bench `rating.py`, the model and logic benches, block benches under `benches/blocks/`, and the configurations of `make crossings`, `make yield` and `make datasheet` |
 | flow/ | OpenROAD flow of the logic, its settings and the reader of its reports |
 | tools/install.sh | installs the missing packages and checks for the tools that no package provides (first set-up step, and the start of `.ci/run`) |
 | tools/device_tables.py | gm/ID and delay tables swept in ngspice for sizing (`make tables`) |
@@ -366,7 +366,7 @@ base's pad-branch NMOS.
 | tools/plot_core.py | KLayout script for `doc/plots/core.png` (`make plots`) |
 | tools/calibration_yield.py | calibrates mismatch samples of the compiled model (`make yield`) |
 | tools/datasheet_plots.py | the datasheet's plots from its runs (`make datasheet`) |
-| signoff/ | sign-off configurations, the locked limits and the list of open items |
+| signoff/ | sign-off configurations (`cotter_guard.toml` with one include a variant), the locked limits and the list of open items |
 | tests/ | the project's own tests and planted faults |
 | doc/ | datasheet, design review, design failures, crossings, the flow, CI time, the yield record and the plots |
 
