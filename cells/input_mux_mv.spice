@@ -13,7 +13,7 @@ XMRP2 MREF SELB INP INP sg13_lv_pmos w=16u l=0.13u ng=8
 XMRS MREF SELB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * front stage, passes PADP up to about VDD into NPAD
-XMPC PADP VDD NPAD VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=9.36u $ gate on VDD, so NPAD stays under VDD whatever the pad does; twice the base's NMOS, since three NMOS now stand in series
+XMPC PADP VDD NPAD VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p pd=4.76u as=1.36p ps=9.36u $ gate on VDD, so NPAD stays near VDD or below it whatever the pad does; twice the base's NMOS, since three NMOS now stand in series
 XMPF PADP PG NPAD PADP sg13_lv_pmos w=32u l=0.13u ng=16 ad=6.08p pd=38.1u as=6.68p ps=42.7u $ well on PADP; twice the base's PMOS, since three PMOS now stand in series and only they pass REF's range at 1.08 V
 
 * gate tracking: PG follows PADP once the pad is above VDD, so XMPF turns off
@@ -33,7 +33,7 @@ XMGK VDD PG VDD VDD sg13_lv_pmos w=40u l=1u ng=8 $ holds PG near VSS as a pad ed
 
 * pad switch and shunt, on while SEL_REF is low
 XMPN1 NPAD SELB MPAD VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMPC
-XMPP1 NPAD SEL_REF MPAD NPAD sg13_lv_pmos w=32u l=0.13u ng=16 $ as XMPF; well on NPAD, which never passes VDD
+XMPP1 NPAD SEL_REF MPAD NPAD sg13_lv_pmos w=32u l=0.13u ng=16 $ as XMPF; well on NPAD, which the front stage keeps near VDD or below it
 XMPN2 MPAD SELB INP VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ the base mux's second half
 XMPP2 MPAD SEL_REF INP INP sg13_lv_pmos w=16u l=0.13u ng=8
 XMPS MPAD SEL_REF VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
