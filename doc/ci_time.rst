@@ -8,14 +8,41 @@ signoff, ngspice, KLayout, Magic, Netgen, Verilator and OpenROAD), read from the
 builtin. On 2 cores the CPU minutes set a floor under the wall time. A later variant repeats most
 benches, so the base check is held to 100 CPU-minutes.
 
-With the comparator rework, ``time make check`` on this machine took 90.2 CPU-minutes (user 89.2,
-system 1.0) and 17.9 minutes of wall time on 8 cores, both configurations ending in SIGNOFF PASS.
-Before the rework and the savings below it took 94 CPU-minutes, and with the savings alone 66 to 69.
-Two fresh-clone runs of ``.ci/run`` on the reworked design, on this machine's 8 cores with nothing
-else running, printed 85.6 and 97.3 CPU-minutes (14.4 and 15.9 minutes of wall time). The same
-work reads up to 12% apart from run to run as the cores share their caches, so the margin under
-100 is thin, and the drift bench's sweeps and core_delay's transients are the first places to save.
-The section "The comparator rework" gives what the rework added.
+With the mixed-voltage variant, ``make check`` runs three sign-off runs side by side: cotter_core,
+and cotter_guard for each variant. CI is held to 200 CPU-minutes for all three, and the
+specification aims at 30 minutes of wall time. Two fresh-clone runs of ``.ci/run`` gave these
+figures:
+
+.. list-table:: Fresh-clone runs of ``.ci/run`` with both variants
+   :header-rows: 1
+
+   * - Run
+     - Cores
+     - CI wall time
+     - CPU-minutes
+     - cotter_core, cotter_guard base, cotter_guard variant (wall)
+   * - ``bash .ci/run`` at 2d23cd8, nothing else running
+     - 8
+     - 1346 s (22.4 min)
+     - 147.6
+     - 609 s, 1267 s, 1267 s
+   * - ``taskset -c 0,1 bash .ci/run`` at 6eef7b8, with single benches on other cores beside it
+     - 2
+     - 4290 s (71.5 min)
+     - 139.1
+     - 2236 s, 4216 s, 4216 s
+
+The first run failed two items that were mended before the second (doc/failures.rst: the two
+variants' flows in one folder, and INP past 1.6 V a little above VDD); the mends add no simulation
+time to speak of. The second ended with all three runs in SIGNOFF PASS. So CI stays within its 200
+CPU-minutes, and within its 120 minutes on 2 cores. The 30-minute aim is met on 8 cores and missed
+on 2, by 41.5 minutes, and stands in ``signoff/pending`` as ci_30_minute_aim. On 2 cores the wall
+time can come down only with the CPU minutes, since every bench and the flow are single-threaded
+runs that already keep both cores busy.
+
+Before the variant, with the comparator rework, two fresh-clone runs of the base and cotter_core
+printed 85.6 and 97.3 CPU-minutes (14.4 and 15.9 minutes of wall time on 8 cores). The same work
+reads up to 12% apart from run to run as the cores share their caches.
 
 Where the time goes
 -------------------
@@ -362,3 +389,50 @@ signoff/cotter_core.toml BENCH --corner slow_cold --samples 0 --at vref=0.65`` o
 The drift bench is the largest addition. It sweeps rather than bisects because a sweep of 200 points
 costs about as much as a few operating points once no reset is needed (each ``reset`` took 0.27 s
 on the core).
+
+The mixed-voltage variant
+-------------------------
+
+The variant repeats every bench of the base but the planted faults, which run on the base alone,
+with its own overshoot deck (INP judged, PADP printed) and its own two schematic cells in place of
+the drawn ones. Its own benches add these runs. The CPU seconds of one run are from ``/usr/bin/time
+taskset -c 5 signoff sim signoff/cotter_guard.toml BENCH -D variant=mixed_voltage`` with the
+arguments given, and include signoff's own start-up of about 1.5 s.
+
+.. list-table:: Benches of the mixed-voltage variant
+   :header-rows: 1
+
+   * - Bench
+     - Arguments
+     - Runs
+     - CPU s a run
+     - CPU min
+   * - pad_high
+     - ``--corner typical --samples 0``
+     - 9 (3 at 85 C and 1.32 V, 6 at 1.08 and 1.32 V)
+     - 13.1
+     - 2.0
+   * - held_high
+     - ``--corner slow_cold --samples 0 --at vref=0.75``
+     - 2
+     - 33.8
+     - 1.1
+   * - startup
+     - ``--corner typical --samples 0``
+     - 3
+     - 10.1
+     - 0.5
+   * - rating
+     - ``--corner typical --samples 0``
+     - 3
+     - 15.3
+     - 0.8
+   * - overshoot, the variant's deck
+     - ``--corner typical --samples 0 --at vdd=1.08``
+     - 6
+     - 7.3
+     - 0.7
+
+Less the faults, the variant costs about what the base does, so the three runs together come to
+about 140 to 150 CPU-minutes against the base and cotter_core's 86 to 97.
+

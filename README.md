@@ -236,8 +236,8 @@ that the search took. `make test` builds the logic and the compiled model and ru
 measurements, the logic, the model bench, the flow's report reader and the yield tool, not the
 circuit. `make check` draws the core, runs the tests, and then runs the three sign-off runs below
 at the same time, so the single-threaded DRC, LVS and logic flows overlap the simulations. It took
-22 minutes of wall time on 8 cores and about 150 CPU-minutes in a fresh-clone run of `.ci/run`
-(doc/ci_time.rst). `.ci/run` runs `tools/install.sh`, then `make check` with an
+22 minutes of wall time on 8 cores and 72 minutes on 2, about 140 to 150 CPU-minutes, in
+fresh-clone runs of `.ci/run` (doc/ci_time.rst). `.ci/run` runs `tools/install.sh`, then `make check` with an
 empty HOME, and prints its own wall time and CPU minutes (user plus system time of every process it
 started). CI has 2 cores and 120 minutes, and `doc/ci_time.rst` gives the CPU time of every bench
 and check.
