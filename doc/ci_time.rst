@@ -10,7 +10,7 @@ benches, so the base check is held to 100 CPU-minutes.
 
 With the mixed-voltage variant, ``make check`` runs three sign-off runs side by side: cotter_core,
 and cotter_guard for each variant. CI is held to 200 CPU-minutes for all three, and the
-specification aims at 30 minutes of wall time. Two fresh-clone runs of ``.ci/run`` gave these
+specification aims at 30 minutes of wall time. Three fresh-clone runs of ``.ci/run`` gave these
 figures:
 
 .. list-table:: Fresh-clone runs of ``.ci/run`` with both variants
@@ -31,10 +31,16 @@ figures:
      - 4290 s (71.5 min)
      - 139.1
      - 2236 s, 4216 s, 4216 s
+   * - ``bash .ci/run`` at 977fd3b, nothing else running
+     - 8
+     - 1354 s (22.6 min)
+     - 148.6
+     - 605 s, 1269 s, 1269 s
 
 The first run failed two items that were mended before the second (doc/failures.rst: the two
 variants' flows in one folder, and INP past 1.6 V a little above VDD); the mends add no simulation
-time to speak of. The second ended with all three runs in SIGNOFF PASS. So CI stays within its 200
+time to speak of. The second and third ended with all three runs in SIGNOFF PASS, and the third
+changed only documents and comments against the second. So CI stays within its 200
 CPU-minutes, and within its 120 minutes on 2 cores. The 30-minute aim is met on 8 cores and missed
 on 2, by 41.5 minutes, and stands in ``signoff/pending`` as ci_30_minute_aim. On 2 cores the wall
 time can come down only with the CPU minutes, since every bench and the flow are single-threaded
