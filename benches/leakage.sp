@@ -14,16 +14,7 @@ vpad padsrc 0 pwl(0 {vdd} 500n {vdd} 501n 0 1u 0)
 rpad padsrc PAD 50
 
 * logic inputs, normal mode, code 100000
-vsel sel_in 0 0
-vlow low_in 0 0
-vhigh high_in 0 {vdd}
-xbsel SEL_REF sel_in VDD VSS sg13g2_buf_1
-xbt0 T0 low_in VDD VSS sg13g2_buf_1
-xbt1 T1 low_in VDD VSS sg13g2_buf_1
-xbt2 T2 low_in VDD VSS sg13g2_buf_1
-xbt3 T3 low_in VDD VSS sg13g2_buf_1
-xbt4 T4 low_in VDD VSS sg13g2_buf_1
-xbt5 T5 high_in VDD VSS sg13g2_buf_1
+.include normal_inputs.inc
 
 xdut PAD REF OUT SEL_REF T0 T1 T2 T3 T4 T5 VDD VSS cotter_guard
 xload out_buffered OUT VDD VSS sg13g2_buf_1

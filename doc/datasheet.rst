@@ -634,7 +634,8 @@ stage, which passes its share through PADP to MN1 and MN2. The hbm bench divides
 the pad to PADP by the resistance of a replica rppd of the same size (w=2u l=1.67u b=0), which the
 bench feeds 6 mA at the same corner. The netlist of the IP carries no probe, and the figure does not
 depend on device names, so it holds when the secondary is simulated from its extracted layout. The
-figures at slow_cold are within 0.02% of those read earlier on a zero-volt probe in series with the rppd.
+figures at slow_cold are within 0.02% of those read earlier on a zero-volt probe in series with the rppd
+(``signoff sim signoff/cotter_guard.toml hbm --corner slow_cold --samples 0``, run with each bench).
 
 .. list-table:: Peak current through the rppd, 2 kV HBM into the unpowered pad (``signoff sim signoff/cotter_guard.toml hbm --corner slow_cold,typical,fast_hot --samples 0``, extracted)
    :header-rows: 1

@@ -229,6 +229,19 @@ INP followed the pad past 1.6 V a little above VDD
    slow_cold and 1.32 V. The reference draws about 0.3 uA from VDD, the one static current that the
    variant adds.
 
+PG's pull-down put 1.61 V on an lv device and an N+ area on PG
+   PG was first pulled down by an lv NMOS of about 1 uA below an lv cascode with its gate on VDD.
+   The rating bench found the cascode's VDS at 1.609 V at slow_cold with the pad held at VDD + 1 V,
+   in normal mode and in calibration, and its drain, an N+ area on PG, 2.08 to 2.32 V from the
+   substrate, though PG is not a pad net. The pull-down is now 1 Mohm of rhigh, which puts no
+   junction on PG, and the worst lv figure of the held states is 1.50 V, from the VDD ramp.
+
+The base's overshoot deck failed the variant
+   The first variant run judged the larger of PADP and INP, as the base's deck does, and read
+   0.999 V above VDD at every corner, since nothing clamps PADP there in the variant. The variant
+   runs ``benches/overshoot_mv.sp``, which judges INP, the receiver's gate, against the same 0.9 V
+   and prints PADP beside it. Both decks take their drive from ``benches/overshoot_drive.inc``.
+
 The rise from VSS took 14.8 ns
    The first cut's delay bench at slow_cold and REF 0.65 V took 14.8 ns from VSS to 20 mV past the
    trip point, against 4.0 ns on the base. A pad edge couples into PG through XMPF's gate, which
@@ -236,9 +249,10 @@ The rise from VSS took 14.8 ns
    device that passes 0.65 V at slow_cold, was nearly off. A 600 fF lv PMOS capacitor from PG to
    VDD (XMGK) holds the bump near 0.04 V. An NMOS capacitor to VSS was tried first and did little,
    since it is depleted with its gate near 0 V. XMPF and XMPP1 are 32 um and XMPC and XMPN1 4 um,
-   since three devices now stand in series on each path. The mux alone settles in 1.46 ns against
-   1.02 ns for the base mux, and the delay bench gives 4.19 ns at slow_cold, REF 0.65 V, on the
-   schematic variant cells with the comparator and DAC extracted.
+   since three devices now stand in series on each path. Row delay_ref_range gives 4.198 ns at
+   slow_cold, REF 0.65 V, against 3.996 ns on the base (``signoff run signoff/cotter_guard.toml``
+   with and without ``-D variant=mixed_voltage``, the variant's cells schematic and the comparator
+   and DAC extracted).
 
 Sign-off runs
 -------------
@@ -299,6 +313,12 @@ Edges from a rail were slower than the delay bench's steps
    4.0 to 4.2 ns), the 30-unit sink with the minimum-length PMOS (4.47 ns, the fall from VDD at code
    63, 3.84 ns at code 47 and 3.46 ns or less elsewhere), and the wider PMOS above (3.96 ns, reverted for its drift). The second is kept, and the
    4.0 ns aim stays open in signoff/pending.
+
+The hbm bench lost its probe
+   Taking the 0 V probe out of ``cells/cotter_guard.spice`` left ``benches/hbm.sp`` reading a
+   current that no longer existed, so every hbm row read "not measured", and the tests, which ran
+   on a stand-in that still had the probe, passed. The bench now divides the voltage from the pad
+   to PADP by the resistance of a replica rppd fed 6 mA, and the stand-in has no probe either.
 
 The two variants' flows ran in one folder
    ``make check`` runs both variants of cotter_guard at the same time, and each runs the flow bench,

@@ -338,17 +338,19 @@ it to PADP once the pad passes VDD, so XMPF turns off and NPAD stays near VDD: a
 one (XMPT2) whose gate sits one threshold below VDD, on a diode-connected reference (XMRD and 2 Mohm
 of rhigh), and a wide one with its gate on VDD (XMPT) that follows a fast edge. A pull-up (XMUE,
 XMU) then holds INP at VDD while the pad is selected, and is off during calibration, so the search
-sees REF alone. The reference draws about 0.3 uA from VDD, the variant's only added static current.
-With the pad above VDD the pad drives a few uA into the rhigh pull-down and none into VDD.
+sees REF alone. The reference draws about 0.3 uA from VDD, the variant's only added static current
+(supply_current, 110.72 uA on the variant against 110.38 uA on the base). With the pad 1 V above
+VDD the pad drives 1.4 to 3.6 uA into the rhigh pull-down (`pad_high.pad_above_na` over its runs)
+and at most 20.6 nA into VDD (row pad_into_vdd).
 
-Once the pad returns below VDD, PG falls back to VSS within about 2 us. Until then XMPF is off, so a
-level near the trip point reaches INP more slowly, while a fall to VSS passes through the NMOS path
-at once. While the pad is selected and only a little above VDD, INP follows it until PG does, so
-the receiver's gate stays under 1.6 V in DC by a margin of about 65 mV (row receiver_gate_held
-above). A rising edge to
-VDD + 1 V passes more to INP for about 2 ns before PG has followed it, as the overshoot row allows,
-and an undershoot puts more than 1.6 V on XMPC's gate for as long as it lasts, as it does on the
-base's pad-branch NMOS.
+Once the pad returns from VDD + 1 V to VSS, PG is within 0.052 V of VSS 2 us later (row
+gate_release). Until then XMPF conducts less, so a level near the trip point reaches INP more
+slowly, while a fall to VSS passes through the NMOS path at once. While the pad is selected and
+only a little above VDD, INP follows it until PG does, so the receiver's gate stays under 1.6 V in
+DC by a margin of about 65 mV (row receiver_gate_held above). A rising edge to VDD + 1 V passes
+more to INP before PG has followed it, as the overshoot row allows, and puts up to 1.95 V across
+XMPP1 (`rating.lv_overshoot_v`). An undershoot puts more than 1.6 V on XMPC's gate for as long as
+it lasts, as it does on the base's pad-branch NMOS.
 
 ## Files
 
