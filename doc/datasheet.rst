@@ -105,8 +105,9 @@ Rules of use
   1 kohm. Decouple REF with 100 pF for each pad whose edges can coincide. The kick is then under
   0.12 mV, and from 20 ns after the edge REF stays within 0.08 mV of its source (table below).
 - VDD must ramp in 20 us or more. The rail clamp holds on through an HBM decay, so a faster ramp
-  turns it on, with 242 to 465 mA peak during a 1 us ramp over the corners and crossings (``make
-  crossings``, clamp_powerup bench, clamp schematic).
+  turns it on, with 242 to 465 mA peak during a 1 us ramp through 1 ohm of supply resistance, and
+  more from a stiffer supply, over the corners and crossings (``make crossings``, clamp_powerup
+  bench, clamp schematic).
 - You do not need to recalibrate when the supply or the temperature moves within the operating
   range after reset (see Drift over supply and temperature).
 

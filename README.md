@@ -307,10 +307,11 @@ supply or the temperature settles. A new reset restores the full margin.
 ### Power-up
 
 The rail clamp holds on through an HBM decay, so a supply ramp faster than about 1 us turns it on
-(240 to 470 mA peak during a 1 us ramp, on the schematic of the clamp). Ramp VDD in 20 us or more:
-the clamp then draws a few uA at most of the corners, but up to 340 uA during the ramp with fast
-transistors at 85 C, 1.08 V and high-resistance passives. Calibrate only after VDD has settled
-(`benches/blocks/clamp_powerup.sp`, figures from `make crossings` in doc/crossings.rst).
+(240 to 470 mA peak during a 1 us ramp through 1 ohm of supply resistance, and more from a stiffer
+supply, on the schematic of the clamp). Ramp VDD in 20 us or more: the clamp then draws a few uA at
+most of the corners, but up to 340 uA during the ramp with fast transistors at 85 C, 1.08 V and
+high-resistance passives. Calibrate only after VDD has settled (`benches/blocks/clamp_powerup.sp`,
+figures from `make crossings` in doc/crossings.rst).
 
 ### Mixed-voltage variant
 
